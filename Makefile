@@ -1,0 +1,42 @@
+# Every target runs from the repository root.
+SHELL := /bin/bash
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+CONFIGS := signoff/primitives.toml
+
+.PHONY: build views checks signoff test clean
+
+$(PYTHON): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $(PYTHON)
+
+build: $(PYTHON)
+	$(PYTHON) -m insetcells.build --out build
+
+# Refresh the committed hand-over views from a fresh build
+views: build
+	mkdir -p xschem
+	cp build/xschem/*.sch build/xschem/*.sym xschem/
+
+checks: build
+	$(PYTHON) -m insetcells.checks.layout build/gds/*.gds
+	pairs=$$(ls build/gds | sed -n 's/^\(diffpair_.*\)\.gds$$/\1/p'); \
+	signoff extract signoff/primitives.toml $$pairs && \
+	for cell in $$pairs; do \
+		$(PYTHON) -m insetcells.checks.balance build/extracted/$$cell.spice --nets DA DB || exit 1; \
+	done
+
+signoff: build
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) checks
+	$(MAKE) signoff
+
+clean:
+	rm -rf build
