@@ -1,5 +1,3 @@
-"""Write every layout, schematic, symbol and netlist of the library under build/."""
-
 import argparse
 import pathlib
 import sys
@@ -30,7 +28,7 @@ def build(root, names=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Write every layout, schematic, symbol and netlist under build/.")
     parser.add_argument("--out", default="build", help="build folder")
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     args = parser.parse_args(argv)

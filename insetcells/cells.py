@@ -1,5 +1,3 @@
-"""The cells that the library builds and signs off, with their parameter sets."""
-
 from insetcells.primitives import diffpair, mos
 from insetcells.views.xschem import Port, mos as mos_device
 

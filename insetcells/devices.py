@@ -1,13 +1,3 @@
-"""Own MOS rows for sg13_lv_nmos and sg13_lv_pmos, drawn with shared diffusion.
-
-A row is one Activ strip with n gates and n + 1 diffusion strips. Every strip carries a
-contact column and a Metal1 strap. Gates are contacted above the Activ; the straps run
-below it to Metal2 tracks, one track a net, so the row is routed by the cell that places it.
-
-Dummy fingers sit at the ends of a row. Their gate is strapped in Metal1 to their own
-diffusion, so each extracts with drain, gate and source on one net and LVS drops it.
-"""
-
 from dataclasses import dataclass, field
 
 from insetcells import draw, tech
@@ -44,6 +34,12 @@ class RowPlan:
 
 
 class MosRow:
+    """One Activ strip of n gates and n + 1 contacted diffusion strips, dummies at the ends.
+
+    Gates are contacted above the Activ and the strip straps run below it, each to a Metal2
+    track of its net, so the cell that places the row routes it.
+    """
+
     def __init__(self, kind, w, l, gates, strips, dummies=()):
         if kind not in ("nmos", "pmos"):
             raise ValueError(f"unknown device kind {kind!r}")
@@ -148,6 +144,8 @@ class MosRow:
             track.xs.append(centre)
 
         # DUMMY STRAPS
+        # A dummy's gate is strapped to its own diffusion, so drain, gate and source share one
+        # net. It stays off at Vgs = 0, and sign-off LVS drops it as a shorted device.
         for first, last in self._dummy_runs():
             left_strip = x0 + self.strip_x(first) - STRAP / 2
             right_strip = x0 + self.strip_x(last) + STRAP / 2

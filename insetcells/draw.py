@@ -1,5 +1,3 @@
-"""Thin drawing layer over klayout.db: boxes in micrometres, contact and via arrays, pins."""
-
 import klayout.db as db
 
 from insetcells import tech

@@ -1,9 +1,3 @@
-"""SG13G2 layers and the design rules that the generators draw to.
-
-Values come from the kit's KLayout DRC deck (rule_decks/sg13g2_tech_default.json)
-and the SG13G2 Layout Rules document. Lengths are in micrometres.
-"""
-
 GRID = 0.005
 DBU = 0.001
 
@@ -43,6 +37,8 @@ PR_BOUNDARY = (189, 4)
 # Own marker for matched rows, read by insetcells.checks.layout. Layer 250 is
 # unused by the kit, so neither DRC nor extraction sees it.
 MATCH_MARKER = (250, 0)
+
+# RULES, from the kit's KLayout DRC deck and the SG13G2 Layout Rules document
 
 # ACTIV
 ACT_A = 0.15        # Act.a min width

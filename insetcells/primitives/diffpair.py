@@ -1,10 +1,3 @@
-"""Matched pair as a cross-coupled quad in two rows, inside its own guard ring.
-
-Row 1 holds dummy, A, common source, B, dummy and row 2 the mirror. Each drain owns one
-outer strip and one dummy in each row, so the two drains see the same diffusion and the
-same wiring. Drain tracks swap height between the rows for the same reason.
-"""
-
 from dataclasses import dataclass
 
 from insetcells import draw, tech
@@ -19,6 +12,8 @@ RING_MARGIN = 0.40      # rows and columns to the ring's inner edge
 
 @dataclass(frozen=True)
 class DiffPair:
+    """Matched pair as a cross-coupled quad: dummy, A, common source, B, dummy over its mirror."""
+
     kind: str = "nmos"
     w: float = 1.0          # finger width, um
     l: float = 0.13         # gate length, um
@@ -66,6 +61,8 @@ def build(pair):
     lower = pair.row("B", "A")
 
     # ROWS
+    # The drain tracks swap height between the rows, so each drain has one track next to the
+    # strips and one next to the source track.
     rail = pair.rail
     lower_plan = lower.draw(canvas, 0.0, 0.0, gate_order=["GB", "GA"], strip_order=["DB", "DA", "S"])
     lower_top = lower_plan.extent[3]

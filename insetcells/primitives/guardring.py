@@ -1,5 +1,3 @@
-"""Closed tap rings: p+ in the substrate tied to VSS, n+ in NWell tied to VDD."""
-
 import klayout.db as db
 
 from insetcells import draw, tech
@@ -36,7 +34,7 @@ def guardring(canvas, box, kind, net, width=WIDTH, label=True):
     if kind == "p":
         grow = tech.PSD_C1
         canvas.polygon(tech.PSD, frame(x1 + grow, y1 + grow, x2 - grow, y2 - grow, width + 2 * grow))
-        reach = width
+        reach = width + grow
     else:
         reach = width + tech.NW_E
 

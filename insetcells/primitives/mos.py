@@ -1,5 +1,3 @@
-"""A single multi-finger transistor with its Metal3 port columns, and the ring cells built on it."""
-
 from dataclasses import dataclass
 
 from insetcells import draw, tech

@@ -1,5 +1,3 @@
-"""xschem schematics and symbols written from the same parameter sets as the layouts."""
-
 import os
 import pathlib
 import shutil

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan of the first release was reviewed before any design work by reviewers who had only the specification and the plan. Each finding below came with a failing case, and the plan was fixed before design started. A second review of the plan added the cases S1 to S4, and the change D1 was made while the primitives were drawn.
+
+Severity is *serious* where the case breaks a binding row or the function, and *minor* where it costs margin, time or a stretch row. A test or run marked *later* belongs to a block that is not built yet. Its row stays in signoff/pending until the run exists.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - failing case
+     - fix
+     - test or run
+   * - R1
+     - Calibration that decides on the 7-bit readout at ±12.5 mV. Every gain from 3.9375 up reads codes 127 and 0, so the search settles up to 1.56 % low against the 0.75 % row.
+     - Search on the unquantized span of the differential outputs, keep the nearer boundary code, print the measured gain, exit normally when no code brackets 4.0.
+     - Later: calibration tests with a block at gain 3.95 (must read -1.25 %) and with an offset that must not move the pick, and the ``gain`` bench at nine corners.
+   * - R2
+     - Bank of plain 2.5 fF units at a CD of 182 fF. One code moves the gain by 1.3 %, and the carry from 63 to 64 can step by 2.2 %.
+     - Step near the operating code at most 0.45 % of CD (fractional unit, series units or a coupling MIM), bit k built from 2^k identical slices, worst error over nine corners computed from extracted parasitics.
+     - Later: sizing test of the worst gain error, capbank extraction test of every carry, ``gain`` bench.
+   * - R3
+     - Amplification time at SS with a gain of 4.0. The probe devices need about 3.7 ns once the wcs load, the CLKA buffer and the P2 turn-off tail are counted.
+     - Size for I3 S of at least 367 µA/V at SS with the 220 fF load, and predict the time with the buffer and the tail.
+     - Later: sizing test against simulation at ss_27, ``timing`` bench at the SS corners.
+   * - R4
+     - P3 narrowed to a quarter keeps its gm/I, so the common-mode shift at the calibrated code can fall and the planted fault escape the cm_shift row.
+     - The sizing computes cm_shift with the faulted P3, the fault is simulated on the schematic at 100 MHz before layout, and a second fault entry holds the same patch to the gain row. Nothing is weakened to catch it.
+     - Later: schematic run of the fault at nine corners, both fault entries in the amplifier's configuration.
+   * - R5
+     - DLL reset released 4.5 ns after a rising reference edge. The detector pairs each reference edge with the next cycle's tap edge and holds VCTRL at the fast rail.
+     - Arm each detector's reference input only after the first last-tap edge that follows the release.
+     - Later: lock bench with releases at 0.5, 2.5, 4.5 and 7.5 ns at every corner.
+   * - R6
+     - A single detector on the falling reference edge with a 49 % duty reference locks 100 ps off.
+     - Two detectors on edges of the same direction into one charge pump.
+     - Later: lock_error_duty row at 45 % and 55 % duty.
+   * - R7
+     - A single ABBA row puts both outer strips and both dummies on the drain of A, about 5 fF more on D+ and 2.7 mV of systematic offset.
+     - Cross-coupled quad in two rows, each drain with one outer strip and one dummy in each row, drain tracks swapped in height between the rows.
+     - The balance measurement on every extracted matched pair in ``make checks``. The quad's drains agree within 0.02 fF (see the primitives note). Later: offset_systematic row.
+   * - R8
+     - One Verilog-A parameter set for nine corners misses the time by more than 10 % at SS and FF, and a model fitted to the extracted runs agrees by construction.
+     - Per-corner parameters from the sizing code, compared at points not used to set them.
+     - Later: ``model`` bench at nine corners, test with the model's time doubled.
+   * - R9
+     - About 5500 amplifications in 3600 core-seconds, and no extracted transient timed yet.
+     - Time one extracted transient first, start calibration from the predicted code, several inputs per transient.
+     - Later: CI log of the amplifier's sign-off time on two cores.
+   * - S1
+     - Error figures with only a maximum pass however far low they are. A bank that reaches only 3.4 at SS prints -15 %, which is below 0.75. The same holds for a DLL locked at 4.5 ns (-500 ps) and a model with half the real time (-50 %).
+     - The figures ``gain.error_pct``, ``model.gain_error_pct``, ``model.time_error_pct`` and ``lock.error_ps`` are absolute values. A bench prints the signed value under another name (for example ``gain.error_signed_pct``). Each bench gets a test with a case just past the limit on the low side.
+     - Later, with the benches. The sign-off command also fails a figure that meets a lone maximum only by being negative.
+   * - S2
+     - No DLL tap is assigned to CLKA, SMP and RST. With the amplification window taken from rising tap 7 and falling tap 4, a 45 % duty reference shortens the window from 3.125 ns to 2.625 ns, and an SS amplifier that needs 2.9 ns is sampled early while every row passes.
+     - A table assigns a tap and an edge direction to every comparator, CLKA, SMP and RST edge. Both ends of the amplification window come from edges of one direction, and the window width is checked at 45 % and 55 % duty.
+     - Later, with the DLL schematic and its lock bench.
+   * - S3
+     - The benches drive INP and INN from voltage sources, but in the converter they are floating coarse DAC nodes. About 20 fC of kickback into each input raises the common mode by about 40 mV on a 500 fF DAC, which slows amplification and moves the calibrated code.
+     - The coarse DAC capacitance per side becomes an interface number. Every amplifier bench precharges capacitors of that value to the input voltages and disconnects them before CLKA falls.
+     - Later, with the amplifier benches.
+   * - S4
+     - Mismatch runs only at the typical corners, although the offset row binds at FF and SS. A TT sigma of 2.9 mV can become 3.1 mV at FF because the length and current-factor terms grow with overdrive.
+     - Run the 40 seeds at all nine corners before release, and keep the worst FF and SS corners in CI beside TT, as the project's own rows.
+     - Later, with the offset bench.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - failing case
+     - fix
+     - test or run
+   * - M1
+     - A timing bench with a running CLKA. CLKA rises at 5 ns, P2 turns back on and the X nodes dump about 4 fC into each output.
+     - Hold CLKA and RST low through the window.
+     - Later: ``timing`` bench.
+   * - M2
+     - A capbank without a ring fails the layout check, and a MIM inside PWell block extracts as cap_rfcmim.
+     - Ring the switch row, keep PWell block out, show cap_cmim in LVS.
+     - Later: capbank sign-off.
+   * - M3
+     - The offset budget left out length mismatch, factuo and the P2 cut-off, about 2.5 mV in all at the probe sizes.
+     - The wider devices of R3 bring it to about 2.1 mV. Only a longer L reduces the length term.
+     - Later: sizing test and the ``offset`` bench.
+   * - M4
+     - Energy of about 0.9 to 0.95 pJ at ff_85 once buffers, headers and bank gates count.
+     - Target 0.85 pJ at ff_85, CD near 180 fF.
+     - Later: ``energy`` bench.
+   * - M5
+     - Units with a Metal5 island each put the two banks at about 2600 µm².
+     - Units of one bit share their plate.
+     - Later: area row.
+   * - M6
+     - The DLL at the SS lock point sits near the VCTRL rail, and a line without a current floor stops at the slowest setting.
+     - Replica bias keeps VCTRL off the rails, wide-swing pump, current floor.
+     - Later: lock bench at SS and the range benches.
+   * - M7
+     - Pull-in from the fast rail is 5 to 25 times slower than the loop gain at lock suggests.
+     - Size the pump current from the large-signal pull-in at the worst corner.
+     - Later: lock_time row.
+   * - D1
+     - Dummies with the gate on the off rail and both diffusions on one net extract as devices with two nets. The sign-off LVS drops only devices whose drain, gate and source share one net, so such dummies fail LVS against a schematic of active devices.
+     - The dummy's gate is strapped in Metal1 to its own diffusion. It stays off (Vgs = 0 for either type), and its gate loads the drain it sits on, equally on both sides of a pair.
+     - LVS of every listed primitive in signoff/primitives.toml, and the dummy rule of the layout check.
