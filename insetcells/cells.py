@@ -3,8 +3,13 @@ from insetcells.views.xschem import Port, mos as mos_device
 
 PRIMITIVES = [
     diffpair.DiffPair("nmos", w=1.0, l=0.13, fingers=1),
+    diffpair.DiffPair("nmos", w=2.0, l=0.3, fingers=3),
+    diffpair.DiffPair("nmos", w=0.5, l=1.0, fingers=3),
+    diffpair.DiffPair("pmos", w=1.5, l=0.13, fingers=1),
     diffpair.DiffPair("pmos", w=2.0, l=0.3, fingers=3, dummies=2),
     mos.RingCell("p", 6.0, 4.0),
+    mos.RingCell("p", 9.0, 6.0, width=0.5),
+    mos.RingCell("n", 7.0, 5.0),
     mos.RingCell("n", 8.0, 5.0, width=0.5),
 ]
 

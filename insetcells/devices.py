@@ -118,25 +118,28 @@ class MosRow:
             contact_bottom = top + GATE_CONTACT
             canvas.box(tech.GATPOLY, centre - head_half, contact_bottom - tech.CNT_D,
                        centre + head_half, contact_bottom + tech.CNT_A + tech.CNT_D)
-            draw.cut_row(canvas, tech.CONT, contact_bottom + tech.CNT_A / 2,
-                         centre - head_half, centre + head_half, tech.CNT_A, tech.CNT_B, tech.CNT_D)
+            start, end = draw.cut_row(canvas, tech.CONT, contact_bottom + tech.CNT_A / 2,
+                                      centre - head_half, centre + head_half, tech.CNT_A, tech.CNT_B, tech.CNT_D)
+            pad_left = min(centre - STRAP / 2, start - tech.M1_C1)
+            pad_right = max(centre + STRAP / 2, end + tech.M1_C1)
             if index in self.dummies:
-                canvas.box(tech.METAL1, centre - STRAP / 2, top + PAD_BOTTOM,
-                           centre + STRAP / 2, top + PAD_BOTTOM + PAD_HEIGHT)
+                canvas.box(tech.METAL1, pad_left, top + PAD_BOTTOM, pad_right, top + PAD_BOTTOM + PAD_HEIGHT)
                 continue
             track = gate_tracks[net]
             pad_top = max(top + PAD_BOTTOM + PAD_HEIGHT, track.y + tech.V1_A / 2 + tech.V1_C1)
-            canvas.box(tech.METAL1, centre - STRAP / 2, top + PAD_BOTTOM, centre + STRAP / 2, pad_top)
+            canvas.box(tech.METAL1, pad_left, top + PAD_BOTTOM, pad_right, pad_top)
             draw.via_cut(canvas, 0, centre, track.y)
             track.xs.append(centre)
 
         # DIFFUSION STRIPS
         strip_tracks = {net: Track(net, y0 - FIRST_STRIP_TRACK - index * TRACK_PITCH)
                         for index, net in enumerate(strip_order)}
+        strap_top = []
         for index, net in enumerate(self.strips):
             centre = x0 + self.strip_x(index)
             first, last = draw.cut_column(canvas, tech.CONT, centre, y0, top,
                                           tech.CNT_A, tech.CNT_B, tech.CNT_C)
+            strap_top.append(last + tech.M1_C1)
             track = strip_tracks[net]
             bottom = min(first - tech.M1_C1, track.y - tech.V1_A / 2 - tech.V1_C1)
             canvas.box(tech.METAL1, centre - STRAP / 2, bottom, centre + STRAP / 2, last + tech.M1_C1)
@@ -153,13 +156,15 @@ class MosRow:
             right_pad = x0 + self.gate_x(last) + l / 2 + STRAP / 2
             pads = (top + PAD_BOTTOM, top + PAD_BOTTOM + PAD_HEIGHT)
             if first == 0:
+                overlap = min(strap_top[0:last + 1]) - 2 * tech.M1_C1
                 canvas.box(tech.METAL1, left_strip, pads[0], right_pad, pads[1])
-                canvas.box(tech.METAL1, left_strip, top - 2 * tech.M1_C1, x0 + self.strip_x(last) + STRAP / 2,
+                canvas.box(tech.METAL1, left_strip, overlap, x0 + self.strip_x(last) + STRAP / 2,
                            pads[0] + tech.M1_C1)
             else:
+                overlap = min(strap_top[first + 1:last + 2]) - 2 * tech.M1_C1
                 right_strip = x0 + self.strip_x(last + 1) + STRAP / 2
                 canvas.box(tech.METAL1, left_pad, pads[0], right_strip, pads[1])
-                canvas.box(tech.METAL1, x0 + self.strip_x(first + 1) - STRAP / 2, top - 2 * tech.M1_C1,
+                canvas.box(tech.METAL1, x0 + self.strip_x(first + 1) - STRAP / 2, overlap,
                            right_strip, pads[0] + tech.M1_C1)
 
         lowest = min(t.y for t in strip_tracks.values()) - LANDING
