@@ -58,22 +58,37 @@ The cells below are listed in ``signoff/primitives.toml``. The ring cells hold a
    * - ``diffpair_n_w1_l0p13_f1``
      - NMOS pair, 1 µm / 0.13 µm fingers, one finger per side and row, one dummy at each end
      - 63.0
+   * - ``diffpair_n_w2_l0p3_f3``
+     - NMOS pair, 2 µm / 0.3 µm fingers, three fingers per side and row
+     - 113.7
+   * - ``diffpair_n_w0p5_l1_f3``
+     - NMOS pair, 0.5 µm / 1 µm fingers (three contacts on each gate head), three fingers per side and row
+     - 124.2
+   * - ``diffpair_p_w1p5_l0p13_f1``
+     - PMOS pair, 1.5 µm / 0.13 µm fingers, one finger per side and row
+     - 77.6
    * - ``diffpair_p_w2_l0p3_f3``
      - PMOS pair, 2 µm / 0.3 µm fingers, three fingers per side and row, two dummies at each end
      - 137.9
    * - ``guardring_p_6x4_w0p3``
      - p+ ring of 0.30 µm around a 6 µm x 4 µm box
      - 31.0
+   * - ``guardring_p_9x6_w0p5``
+     - p+ ring of 0.50 µm around a 9 µm x 6 µm box
+     - 71.0
+   * - ``guardring_n_7x5_w0p3``
+     - n+ ring of 0.30 µm in NWell around a 7 µm x 5 µm box
+     - 49.1
    * - ``guardring_n_8x5_w0p5``
      - n+ ring of 0.50 µm in NWell around an 8 µm x 5 µm box
      - 61.4
 
-The areas are the ``area_um2`` figures of the sign-off run that ``.ci/run`` made on a clean clone on 2026-12-20, where drc, lvs, pex, rebuilt and both faults passed on all four cells.
+The areas are the ``area_um2`` figures of the ``make test`` run at commit d45f253 on 2026-12-20, limited to two cores, in which drc, lvs, pex, rebuilt and both faults passed on all nine cells. Adding the 1.5 µm PMOS pair to the list found a gap between the dummy strap and the strap of a tall strip. A one-off sweep of twelve more pairs (finger widths from 0.3 µm to 3.3 µm, lengths from 0.13 µm to 1 µm, one to five fingers, one to three dummies) and three more rings then found gate heads whose extra contacts lay outside the Metal1 pad. Both faults were fixed, and the sweep passed drc and lvs after the fix. The sweep was run from a script outside the repository, and its cells are not part of the sign-off list.
 
 Drain balance
 -------------
 
-``insetcells.checks.balance`` sums every extracted capacitor on a drain and adds the zero-bias junction from the extracted diffusion area and perimeter, using the typical PSP coefficients of the kit's model card. The same ``.ci/run`` gave the figures below from the netlists that ``signoff extract`` wrote.
+``insetcells.checks.balance`` sums every extracted capacitor on a drain and adds the zero-bias junction from the extracted diffusion area and perimeter, using the typical PSP coefficients of the kit's model card. The same ``make test`` run gave the figures below from the netlists that ``signoff extract`` wrote.
 
 .. list-table::
    :header-rows: 1
@@ -83,12 +98,24 @@ Drain balance
      - DB (fF)
      - difference (fF)
    * - ``diffpair_n_w1_l0p13_f1``
-     - 8.266
-     - 8.255
+     - 8.321
+     - 8.310
+     - 0.011
+   * - ``diffpair_n_w2_l0p3_f3``
+     - 17.189
+     - 17.174
+     - 0.015
+   * - ``diffpair_n_w0p5_l1_f3``
+     - 15.340
+     - 15.321
+     - 0.019
+   * - ``diffpair_p_w1p5_l0p13_f1``
+     - 9.369
+     - 9.358
      - 0.011
    * - ``diffpair_p_w2_l0p3_f3``
-     - 21.144
-     - 21.125
+     - 21.193
+     - 21.173
      - 0.019
 
 The junction part of these figures is too high in absolute terms. Magic gives the first dummy on each drain a source area and perimeter equal to the drain net's Metal1 (``as=1.9137p ps=18.74u`` on the NMOS pair), which adds about 2.3 fF (NMOS pair) and 6.9 fF (PMOS pair) of junction that is not there. The kit's models also recompute the junction of a device whose ``as`` is 0, which Magic writes for some dummies. Both effects are the same on the two drains of these cells, so the difference stands. They will matter to the residue amplifier, whose D node capacitance sets the gain, and the amplifier's sizing must take them into account.

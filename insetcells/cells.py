@@ -29,9 +29,3 @@ def views(cell):
         raise TypeError(f"no views for {cell!r}")
     return canvas, ports, devices
 
-
-def by_name(name):
-    for cell in PRIMITIVES:
-        if cell.name == name:
-            return cell
-    raise KeyError(f"no cell named {name}")

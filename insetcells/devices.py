@@ -88,9 +88,6 @@ class MosRow:
     def strip_nets(self):
         return list(dict.fromkeys(self.strips))
 
-    def height_above(self, gate_order):
-        return FIRST_GATE_TRACK + (len(gate_order) - 1) * TRACK_PITCH + LANDING
-
     def height_below(self, strip_order):
         return FIRST_STRIP_TRACK + (len(strip_order) - 1) * TRACK_PITCH + LANDING
 

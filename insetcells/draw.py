@@ -89,30 +89,3 @@ def via_cut(canvas, lower, x, y):
     size = tech.TV1_A if lower == 4 else tech.VX_A
     half = size / 2
     canvas.box(tech.VIAS[lower], x - half, y - half, x + half, y + half)
-
-
-def via(canvas, lower, x, y):
-    """One via from metal `lower` to `lower + 1`, centred on (x, y), with square landing pads.
-
-    The pads carry the endcap enclosure on every side, so they are legal wherever they end.
-    """
-    if lower == 4:
-        size, below, above = tech.TV1_A, tech.TV1_C, tech.TV1_D
-    elif lower == 0:
-        size, below, above = tech.V1_A, tech.V1_C1, tech.MX_C1
-    else:
-        size, below, above = tech.VX_A, tech.VX_C1, tech.MX_C1
-    half = size / 2
-    canvas.box(tech.VIAS[lower], x - half, y - half, x + half, y + half)
-    pad_below = max(half + below, _min_width(lower) / 2)
-    pad_above = max(half + above, _min_width(lower + 1) / 2)
-    canvas.box(tech.METALS[lower], x - pad_below, y - pad_below, x + pad_below, y + pad_below)
-    canvas.box(tech.METALS[lower + 1], x - pad_above, y - pad_above, x + pad_above, y + pad_above)
-
-
-def _min_width(index):
-    if index == 0:
-        return tech.M1_A
-    if index == 5:
-        return tech.TM1_A
-    return tech.MX_A

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from insetcells import draw, tech
-from insetcells.devices import TRACK_PITCH, MosRow, draw_column, draw_tracks
+from insetcells.devices import MosRow, draw_column, draw_tracks
 from insetcells.primitives import guardring
 
 ROW_GAP = 0.30          # Metal1 and Metal2 clearance between the two rows
