@@ -61,27 +61,26 @@ def centred_count(length, size, space, margin):
 
 def cut_column(canvas, spec, x, y1, y2, size, space, margin):
     """A column of square cuts centred on x between y1 and y2; returns (first, last) cut edges."""
-    count = centred_count(y2 - y1, size, space, margin)
-    if count == 0:
-        raise ValueError(f"no room for a cut on {spec} between {y1} and {y2}")
-    span = count * size + (count - 1) * space
-    start = tech.snap((y1 + y2) / 2 - span / 2)
-    for index in range(count):
-        bottom = start + index * (size + space)
-        canvas.box(spec, x - size / 2, bottom, x + size / 2, bottom + size)
-    return start, start + span
+    return _cut_line(canvas, spec, x, y1, y2, size, space, margin, upright=True)
 
 
 def cut_row(canvas, spec, y, x1, x2, size, space, margin):
-    count = centred_count(x2 - x1, size, space, margin)
+    return _cut_line(canvas, spec, y, x1, x2, size, space, margin, upright=False)
+
+
+def _cut_line(canvas, spec, across, start, end, size, space, margin, upright):
+    count = centred_count(end - start, size, space, margin)
     if count == 0:
-        raise ValueError(f"no room for a cut on {spec} between {x1} and {x2}")
+        raise ValueError(f"no room for a cut on {spec} between {start} and {end}")
     span = count * size + (count - 1) * space
-    start = tech.snap((x1 + x2) / 2 - span / 2)
+    first = tech.snap((start + end) / 2 - span / 2)
     for index in range(count):
-        left = start + index * (size + space)
-        canvas.box(spec, left, y - size / 2, left + size, y + size / 2)
-    return start, start + span
+        near = first + index * (size + space)
+        if upright:
+            canvas.box(spec, across - size / 2, near, across + size / 2, near + size)
+        else:
+            canvas.box(spec, near, across - size / 2, near + size, across + size / 2)
+    return first, first + span
 
 
 def via_cut(canvas, lower, x, y):
