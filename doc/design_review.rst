@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the first release was reviewed before any design work by reviewers who had only the specification and the plan. Each finding below came with a failing case, and the plan was fixed before design started. A second review of the plan added the cases S1 to S4, and the change D1 was made while the primitives were drawn.
+The architecture of the first release was reviewed before any design work by reviewers who had only the specification and the architecture. Each finding below came with a failing case, and the architecture was fixed before design started. A second reading of the architecture and the specification added the cases S1 to S4. They were found by reasoning, nothing was simulated for them, and each belongs to a block that is not built yet. The change D1 was made while the primitives were drawn.
 
 Severity is *serious* where the case breaks a binding row or the function, and *minor* where it costs margin, time or a stretch row. A test or run marked *later* belongs to a block that is not built yet. Its row stays in signoff/pending until the run exists.
 

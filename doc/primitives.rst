@@ -10,7 +10,7 @@ A row is one Activ strip with n gates and n + 1 diffusion strips, so neighbourin
 
 - The outer strips are 0.34 µm and the inner ones 0.38 µm (Cnt.c, Cnt.a and Cnt.f), so the gate pitch is L + 0.38 µm.
 - A finger needs at least 0.30 µm of width for one contact.
-- Dummy fingers sit at the ends of a row. The gate of each dummy is strapped in Metal1 to its own diffusion, so drain, gate and source are one net. The dummy is off at Vgs = 0 for either type, and sign-off LVS drops it as a shorted device. The plan put the dummy gate on the off rail. That leaves a device with two nets, which LVS keeps, so we changed it (design review D1).
+- Dummy fingers sit at the ends of a row. The gate of each dummy is strapped in Metal1 to its own diffusion, so drain, gate and source are one net. The dummy is off at Vgs = 0 for either type, and sign-off LVS drops it as a shorted device. The architecture put the dummy gate on the off rail. That leaves a device with two nets, which LVS keeps, so we changed it (design review D1).
 - Poly contacts are drawn at the top end only. Contacts at both ends are not built yet.
 
 Guard rings
