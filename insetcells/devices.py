@@ -59,8 +59,7 @@ class MosRow:
             if not self.strips[index] == self.strips[index + 1] == self.gates[index]:
                 raise ValueError(f"dummy finger {index} must have its gate and both strips on one net")
         inner = [index for index in range(len(gates)) if index not in self.dummies]
-        if inner and (min(inner) != len([d for d in self.dummies if d < min(inner)])
-                      or any(min(inner) < d < max(inner) for d in self.dummies)):
+        if inner and any(min(inner) < index < max(inner) for index in self.dummies):
             raise ValueError("dummy fingers must sit at the ends of the row")
 
     @property

@@ -96,7 +96,8 @@ def test_clean_ring_cell_passes(cell, tmp_path):
 
 
 def test_lone_ring_passes(tmp_path):
-    canvas, _ = guardring.ring_cell("guardring_p_4x3", "p", 4, 3)
+    canvas = draw.Canvas.new("lone_ring")
+    guardring.guardring(canvas, (0.0, 0.0, 4.0, 3.0), "p", "VSS")
     assert problems_of(canvas, tmp_path) == []
 
 

@@ -41,6 +41,8 @@ def test_row_rejects_bad_sizes_and_loose_dummies():
         MosRow("nmos", 1.0, 0.13, ["S", "G"], ["S", "D", "S"], dummies=[0])
     with pytest.raises(ValueError):
         MosRow("nokind", 1.0, 0.13, ["G"], ["S", "D"])
+    with pytest.raises(ValueError):
+        MosRow("nmos", 1.0, 0.13, ["G", "D", "G"], ["S", "D", "D", "S"], dummies=[1])
 
 
 def test_each_drain_owns_one_outer_strip_and_one_dummy_per_row():

@@ -18,7 +18,8 @@ def frame(x1, y1, x2, y2, width):
 def guardring(canvas, box, kind, net, width=WIDTH, label=True):
     """Draw a ring whose Activ starts at the edge of `box` (x1, y1, x2, y2) and is `width` wide.
 
-    Returns the outer edge of everything drawn, the NWell included.
+    Returns the outer edge of the ring with its pSD, or for an n ring of the NWell that
+    nwell() draws around it.
     """
     if kind not in ("p", "n"):
         raise ValueError(f"ring kind must be 'p' or 'n', not {kind!r}")
@@ -63,13 +64,3 @@ def nwell(canvas, box, ring_width=WIDTH):
     reach = ring_width + tech.NW_E
     canvas.box(tech.NWELL, x1 - reach, y1 - reach, x2 + reach, y2 + reach)
 
-
-def ring_cell(name, kind, inner_width, inner_height):
-    """A lone ring around an empty box, as listed for sign-off."""
-    canvas = draw.Canvas.new(name)
-    net = "VSS" if kind == "p" else "VDD"
-    box = (0.0, 0.0, inner_width, inner_height)
-    outer = guardring(canvas, box, kind, net)
-    if kind == "n":
-        nwell(canvas, box)
-    return canvas, outer
