@@ -26,9 +26,10 @@ checks: build
 	$(PYTHON) -m insetcells.checks.layout build/gds/*.gds
 	pairs=$$(ls build/gds | sed -n 's/^\(diffpair_.*\)\.gds$$/\1/p'); \
 	signoff extract signoff/primitives.toml $$pairs && \
-	for cell in $$pairs; do \
-		$(PYTHON) -m insetcells.checks.balance build/extracted/$$cell.spice --nets DA DB || exit 1; \
-	done
+	status=0; for cell in $$pairs; do \
+		$(PYTHON) -m insetcells.checks.balance build/extracted/$$cell.spice --nets DA DB || status=1; \
+		$(PYTHON) -m insetcells.checks.balance build/extracted/$$cell.spice --nets GA GB || status=1; \
+	done; exit $$status
 
 signoff: build
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -1,0 +1,1 @@
+from insetcells.cells import DiffPair, GuardRing, RingCell, write_views

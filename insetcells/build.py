@@ -1,40 +1,42 @@
 import argparse
-import pathlib
 import sys
 
 from insetcells import cells
-from insetcells.views import xschem
 
 
-def build(root, names=None):
-    root = pathlib.Path(root)
-    gds = root / "gds"
-    schematics = root / "xschem"
-    netlists = root / "netlist"
-    gds.mkdir(parents=True, exist_ok=True)
-    built = []
-    for cell in cells.PRIMITIVES:
-        if names and cell.name not in names:
-            continue
-        canvas, ports, devices = cells.views(cell)
-        canvas.write(gds / f"{cell.name}.gds")
-        path = xschem.write(schematics, cell.name, ports, devices)
-        xschem.netlist(path, netlists)
-        built.append(cell.name)
-    if names and len(built) != len(set(names)):
-        missing = sorted(set(names) - set(built))
-        raise KeyError(f"unknown cells: {' '.join(missing)}")
-    return built
+def build(root, chosen=None):
+    """Write the views of every cell in `chosen` (default: the sign-off list) under `root`."""
+    chosen = list(cells.PRIMITIVES if chosen is None else chosen)
+    names = {}
+    for cell in chosen:
+        if cell.name in names:
+            raise ValueError(f"two cells are named {cell.name}: {names[cell.name]!r} and {cell!r}")
+        names[cell.name] = cell
+    for cell in chosen:
+        cells.write_views(cell, root)
+    return list(names)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write every layout, schematic, symbol and netlist under build/.")
-    parser.add_argument("--out", default="build", help="build folder")
-    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser = argparse.ArgumentParser(
+        prog="python -m insetcells.build",
+        description="Write the layout, schematic, symbol and netlist of primitives under a build folder.",
+        epilog="examples: 'python -m insetcells.build' builds the sign-off list; "
+               "'python -m insetcells.build --out mine diffpair_n_w4_l0p5_f5_d1' builds one cell by name; "
+               "'python -m insetcells.build --out mine diffpair kind=nmos w=4 l=0.5 fingers=5' builds one from "
+               "its parameters (primitives: " + ", ".join(cells.KINDS) + ").")
+    parser.add_argument("--out", default="build", help="build folder (default: build)")
+    parser.add_argument("cells", nargs="*", help="cell names, or a primitive followed by its parameters")
     args = parser.parse_args(argv)
     try:
-        built = build(args.out, args.cells)
-    except (RuntimeError, KeyError, ValueError) as error:
+        if not args.cells:
+            chosen = None
+        elif args.cells[0] in cells.KINDS:
+            chosen = [cells.from_words(args.cells[0], args.cells[1:])]
+        else:
+            chosen = [cells.from_name(name) for name in args.cells]
+        built = build(args.out, chosen)
+    except (RuntimeError, TypeError, ValueError) as error:
         print(f"build failed: {error}", file=sys.stderr)
         return 1
     for name in built:

@@ -1,31 +1,151 @@
-from insetcells.primitives import diffpair, mos
+import pathlib
+import re
+from dataclasses import fields
+
+from insetcells import tech
+from insetcells.primitives import diffpair, guardring, mos
+from insetcells.views import xschem
 from insetcells.views.xschem import Port, mos as mos_device
 
+DiffPair = diffpair.DiffPair
+GuardRing = guardring.GuardRing
+RingCell = mos.RingCell
+
+# SIGN-OFF LIST
 PRIMITIVES = [
-    diffpair.DiffPair("nmos", w=1.0, l=0.13, fingers=1),
-    diffpair.DiffPair("nmos", w=2.0, l=0.3, fingers=3),
-    diffpair.DiffPair("nmos", w=0.5, l=1.0, fingers=3),
-    diffpair.DiffPair("pmos", w=1.5, l=0.13, fingers=1),
-    diffpair.DiffPair("pmos", w=2.0, l=0.3, fingers=3, dummies=2),
-    mos.RingCell("p", 6.0, 4.0),
-    mos.RingCell("p", 9.0, 6.0, width=0.5),
-    mos.RingCell("n", 7.0, 5.0),
-    mos.RingCell("n", 8.0, 5.0, width=0.5),
+    # pairs at the first sizes
+    DiffPair("nmos", w=1.0, l=0.13, fingers=1),
+    DiffPair("nmos", w=2.0, l=0.3, fingers=3),
+    DiffPair("nmos", w=0.5, l=1.0, fingers=3),
+    DiffPair("pmos", w=1.5, l=0.13, fingers=1),
+    DiffPair("pmos", w=2.0, l=0.3, fingers=3, dummies=2),
+
+    # pairs spread over 0.3 to 3.3 um fingers, 0.13 to 1 um gates, 1 to 5 fingers, 1 to 3 dummies
+    DiffPair("nmos", w=0.3, l=0.13, fingers=1),
+    DiffPair("pmos", w=0.3, l=0.5, fingers=3, dummies=2),
+    DiffPair("nmos", w=3.3, l=0.13, fingers=5),
+    DiffPair("pmos", w=3.3, l=1.0, fingers=1, dummies=3),
+    DiffPair("nmos", w=0.8, l=0.2, fingers=5, dummies=3),
+    DiffPair("pmos", w=1.2, l=0.15, fingers=5),
+    DiffPair("nmos", w=2.5, l=0.5, fingers=1, dummies=2),
+    DiffPair("pmos", w=0.6, l=0.8, fingers=3),
+    DiffPair("nmos", w=1.6, l=0.35, fingers=3, dummies=3),
+    DiffPair("pmos", w=2.7, l=0.25, fingers=1, dummies=2),
+    DiffPair("nmos", w=0.45, l=1.0, fingers=5, dummies=2),
+    DiffPair("pmos", w=1.0, l=0.65, fingers=5, dummies=3),
+
+    # pairs on odd 5 nm steps
+    DiffPair("nmos", w=0.305, l=0.135, fingers=3),
+    DiffPair("pmos", w=1.255, l=0.185, fingers=1, dummies=2),
+
+    # pairs at the edges the generator accepts
+    DiffPair("nmos", w=0.3, l=10.0, fingers=1),
+    DiffPair("pmos", w=10.0, l=0.13, fingers=1),
+    DiffPair("nmos", w=0.5, l=0.13, fingers=diffpair.MAX_FINGERS, dummies=diffpair.MAX_DUMMIES),
+    DiffPair("pmos", w=0.3, l=0.13, fingers=diffpair.MAX_FINGERS, dummies=diffpair.MAX_DUMMIES),
+
+    # rings at the first sizes
+    RingCell("p", 6.0, 4.0),
+    RingCell("p", 9.0, 6.0, width=0.5),
+    RingCell("n", 7.0, 5.0),
+    RingCell("n", 8.0, 5.0, width=0.5),
+
+    # rings between
+    RingCell("p", 12.0, 8.0, width=0.4),
+    RingCell("n", 5.5, 4.5, width=0.7),
+    RingCell("p", 20.0, 10.0, width=0.35),
+    RingCell("n", 10.0, 4.5, width=1.0),
+
+    # rings at the edges the generator accepts
+    RingCell("p", 7.0, 5.0, width=guardring.MAX_WIDTH),
+    RingCell("n", 7.0, 5.0, width=guardring.MAX_WIDTH),
+    RingCell("p", 4.32, 3.345),
+    RingCell("n", mos.MAX_INNER, mos.MAX_INNER),
 ]
 
 
 def views(cell):
     """Layout canvas, ports and schematic devices of one cell."""
-    if isinstance(cell, diffpair.DiffPair):
+    if isinstance(cell, DiffPair):
         canvas = diffpair.build(cell)
         ports = [Port("DA", "inout"), Port("DB", "inout"), Port("GA", "in"), Port("GB", "in"),
                  Port("S", "inout"), Port(cell.rail, "inout")]
         devices = [mos_device(name, nets, model, w, l, ng) for name, nets, model, w, l, ng in diffpair.netlist(cell)]
-    elif isinstance(cell, mos.RingCell):
+    elif isinstance(cell, RingCell):
         canvas = mos.build_ring_cell(cell)
         ports = [Port("D", "inout"), Port("G", "in"), Port("S", "inout"), Port(cell.mos.rail, "inout")]
         devices = [mos_device(name, nets, model, w, l, ng) for name, nets, model, w, l, ng in mos.netlist(cell.mos)]
+    elif isinstance(cell, GuardRing):
+        canvas = guardring.build(cell)
+        ports = [Port(cell.rail, "inout")]
+        devices = []
     else:
         raise TypeError(f"no views for {cell!r}")
     return canvas, ports, devices
 
+
+def write_views(cell, root):
+    """Write the layout, xschem schematic and symbol and SPICE netlist of one cell under `root`."""
+    root = pathlib.Path(root)
+    canvas, ports, devices = views(cell)
+    gds = root / "gds" / f"{cell.name}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    canvas.write(gds)
+    schematic = xschem.write(root / "xschem", cell.name, ports, devices)
+    netlist = xschem.netlist(schematic, root / "netlist")
+    return {"gds": gds, "schematic": schematic, "symbol": schematic.with_suffix(".sym"), "netlist": netlist}
+
+
+# PARAMETER SETS FROM NAMES AND WORDS
+WORDS = {int: "a whole number", float: "a number", str: "a word"}
+KINDS = {"diffpair": DiffPair, "guardring": GuardRing, "ringmos": RingCell}
+TAG = r"(\d+(?:p\d+)?)"
+NAMES = {
+    "diffpair": re.compile(rf"diffpair_([np])_w{TAG}_l{TAG}_f(\d+)_d(\d+)"),
+    "guardring": re.compile(rf"guardring_([np])_{TAG}x{TAG}_w{TAG}"),
+    "ringmos": re.compile(rf"ringmos_([np])_{TAG}x{TAG}_w{TAG}"),
+}
+EXAMPLES = {
+    "diffpair": "diffpair_n_w4_l0p5_f5_d1",
+    "guardring": "guardring_p_6x4_w0p3",
+    "ringmos": "ringmos_p_6x4_w0p3",
+}
+
+
+def from_name(name):
+    """The parameter set whose cell is called `name`."""
+    kind = name.split("_", 1)[0]
+    pattern = NAMES.get(kind)
+    match = pattern.fullmatch(name) if pattern else None
+    if not match:
+        known = ", ".join(EXAMPLES.values())
+        raise ValueError(f"{name!r} is not a cell name of the library; names look like {known}")
+    values = match.groups()
+    length = lambda text: float(text.replace("p", "."))
+    if kind == "diffpair":
+        cell = DiffPair("nmos" if values[0] == "n" else "pmos", length(values[1]), length(values[2]),
+                        int(values[3]), int(values[4]))
+    else:
+        cell = KINDS[kind](values[0], length(values[1]), length(values[2]), length(values[3]))
+    if cell.name != name:
+        raise ValueError(f"{name!r} is not written as the library writes it; the same cell is {cell.name}")
+    return cell
+
+
+def from_words(kind, words):
+    """The parameter set of primitive `kind` from words such as w=4 or fingers=5."""
+    if kind not in KINDS:
+        raise ValueError(f"unknown primitive {kind!r}; the primitives are {', '.join(KINDS)}")
+    types = {field.name: field.type for field in fields(KINDS[kind])}
+    values = {}
+    for word in words:
+        key, equals, text = word.partition("=")
+        if not equals or key not in types:
+            raise ValueError(f"{word!r} is not a parameter of {kind}; give {', '.join(f'{k}=...' for k in types)}")
+        if key in values:
+            raise ValueError(f"{key} is given twice")
+        try:
+            values[key] = types[key](text)
+        except ValueError:
+            raise ValueError(f"{key}={text!r} is not {WORDS[types[key]]}") from None
+    return KINDS[kind](**values)

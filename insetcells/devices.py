@@ -1,5 +1,7 @@
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
 from insetcells import draw, tech
 
 # ROW GEOMETRY
@@ -15,6 +17,12 @@ FIRST_GATE_TRACK = 0.465                            # first gate track centre ab
 FIRST_STRIP_TRACK = 0.35                            # first strip track centre below the Activ edge
 HEAD = tech.CNT_A + 2 * tech.CNT_D                  # poly head around the gate contact
 LANDING = tech.V1_A / 2 + tech.V1_C1                # Metal1 beyond a track centre
+
+# SIZES THE ROW DRAWS CLEAN
+W_MIN = 2 * tech.CNT_C + tech.CNT_A                 # one contact across the finger
+W_MAX = 10.0
+L_MIN = tech.GAT_A
+L_MAX = 10.0
 
 
 @dataclass
@@ -45,13 +53,9 @@ class MosRow:
             raise ValueError(f"unknown device kind {kind!r}")
         if len(strips) != len(gates) + 1:
             raise ValueError("a row of n gates needs n + 1 diffusion nets")
-        if w < 2 * tech.CNT_C + tech.CNT_A - 1e-9:
-            raise ValueError(f"finger width {w} um leaves no room for a contact")
-        if l < tech.GAT_A - 1e-9:
-            raise ValueError(f"gate length {l} um is below Gat.a")
         self.kind = kind
-        self.w = tech.snap(w)
-        self.l = tech.snap(l)
+        self.w = tech.length("finger width w", w, W_MIN, W_MAX)
+        self.l = tech.length("gate length l", l, L_MIN, L_MAX)
         self.gates = list(gates)
         self.strips = list(strips)
         self.dummies = set(dummies)
@@ -75,6 +79,10 @@ class MosRow:
         """Left edge of gate `index` from the Activ's left edge."""
         return OUTER + index * self.pitch
 
+    def gate_centre(self, index):
+        """Centre of gate `index` on the grid; an odd length puts it 2.5 nm left of the true centre."""
+        return tech.snap(self.gate_x(index) + self.l / 2 - tech.GRID / 4)
+
     def strip_x(self, index):
         """Centre of diffusion strip `index` from the Activ's left edge."""
         if index == 0:
@@ -90,8 +98,13 @@ class MosRow:
     def height_below(self, strip_order):
         return FIRST_STRIP_TRACK + (len(strip_order) - 1) * TRACK_PITCH + LANDING
 
-    def draw(self, canvas, x0, y0, gate_order=None, strip_order=None):
-        """Draw with the Activ's lower left corner at (x0, y0); tracks are returned, not drawn."""
+    def draw(self, canvas, x0, y0, gate_order=None, strip_order=None, flip=False):
+        """Draw with the Activ's lower left corner at (x0, y0); tracks are returned, not drawn.
+
+        A flipped row is mirrored about the middle of its Activ, gates below and strips above.
+        """
+        if flip:
+            return self._draw_flipped(canvas, x0, y0, gate_order, strip_order)
         gate_order = gate_order or self.gate_nets()
         strip_order = strip_order or self.strip_nets()
         w, l = self.w, self.l
@@ -106,16 +119,17 @@ class MosRow:
         # GATES
         gate_tracks = {net: Track(net, top + FIRST_GATE_TRACK + index * TRACK_PITCH)
                        for index, net in enumerate(gate_order)}
-        head_half = max(HEAD, l) / 2
         for index, net in enumerate(self.gates):
             left = x0 + self.gate_x(index)
-            centre = left + l / 2
+            centre = x0 + self.gate_centre(index)
             canvas.box(tech.GATPOLY, left, y0 - tech.GAT_C, left + l, top + GATE_CONTACT - tech.CNT_D)
             contact_bottom = top + GATE_CONTACT
-            canvas.box(tech.GATPOLY, centre - head_half, contact_bottom - tech.CNT_D,
-                       centre + head_half, contact_bottom + tech.CNT_A + tech.CNT_D)
+            head_left = min(left, centre - HEAD / 2)
+            head_right = max(left + l, centre + HEAD / 2)
+            canvas.box(tech.GATPOLY, head_left, contact_bottom - tech.CNT_D,
+                       head_right, contact_bottom + tech.CNT_A + tech.CNT_D)
             start, end = draw.cut_row(canvas, tech.CONT, contact_bottom + tech.CNT_A / 2,
-                                      centre - head_half, centre + head_half, tech.CNT_A, tech.CNT_B, tech.CNT_D)
+                                      head_left, head_right, tech.CNT_A, tech.CNT_B, tech.CNT_D)
             pad_left = min(centre - STRAP / 2, start - tech.M1_C1)
             pad_right = max(centre + STRAP / 2, end + tech.M1_C1)
             if index in self.dummies:
@@ -148,8 +162,8 @@ class MosRow:
         for first, last in self._dummy_runs():
             left_strip = x0 + self.strip_x(first) - STRAP / 2
             right_strip = x0 + self.strip_x(last) + STRAP / 2
-            left_pad = x0 + self.gate_x(first) + l / 2 - STRAP / 2
-            right_pad = x0 + self.gate_x(last) + l / 2 + STRAP / 2
+            left_pad = x0 + self.gate_centre(first) - STRAP / 2
+            right_pad = x0 + self.gate_centre(last) + STRAP / 2
             pads = (top + PAD_BOTTOM, top + PAD_BOTTOM + PAD_HEIGHT)
             if first == 0:
                 overlap = min(strap_top[0:last + 1]) - 2 * tech.M1_C1
@@ -168,6 +182,21 @@ class MosRow:
         extent = (x0 - tech.PSD_C, lowest, x0 + self.width + tech.PSD_C, highest)
         return RowPlan(gate_tracks, strip_tracks, (x0, y0, x0 + self.width, top), extent)
 
+
+    def _draw_flipped(self, canvas, x0, y0, gate_order, strip_order):
+        scratch = draw.Canvas(canvas.layout, canvas.layout.create_cell(f"{canvas.cell.name}$flip"))
+        plan = self.draw(scratch, x0, y0, gate_order, strip_order)
+        axis = 2 * y0 + self.w
+        mirror = db.Trans(db.Trans.M0, db.Vector(0, int(round(axis / tech.DBU))))
+        for index in canvas.layout.layer_indexes():
+            canvas.cell.shapes(index).insert(scratch.cell.shapes(index), mirror)
+        canvas.layout.delete_cell(scratch.cell.cell_index())
+
+        def flipped(tracks):
+            return {net: Track(net, tech.snap(axis - track.y), track.xs) for net, track in tracks.items()}
+        x1, y1, x2, y2 = plan.extent
+        return RowPlan(flipped(plan.gate_tracks), flipped(plan.strip_tracks), plan.activ,
+                       (x1, tech.snap(axis - y2), x2, tech.snap(axis - y1)))
 
     def _dummy_runs(self):
         """(first, last) finger of the dummy run at each end of the row."""

@@ -1,3 +1,5 @@
+import math
+
 GRID = 0.005
 DBU = 0.001
 
@@ -129,6 +131,33 @@ VIAS = [VIA1, VIA2, VIA3, VIA4, TOPVIA1]
 def snap(value):
     """Round a length to the 5 nm manufacturing grid."""
     return round(round(value / GRID) * GRID, 4)
+
+
+def length(name, value, minimum, maximum):
+    """A parameter in um, refused unless it is a number on the grid within its bounds."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TypeError(f"{name} must be a number in um, not {value!r}")
+    if not math.isfinite(value):
+        raise ValueError(f"{name} must be finite, not {value!r}")
+    snapped = snap(value)
+    if abs(snapped - value) > 1e-6:
+        raise ValueError(f"{name} = {value:g} um is off the {GRID * 1000:g} nm grid; the nearest point is {snapped:g} um")
+    if not minimum - 1e-9 <= snapped <= maximum + 1e-9:
+        raise ValueError(f"{name} = {snapped:g} um is outside {minimum:g} to {maximum:g} um")
+    return snapped
+
+
+def count(name, value, minimum, maximum):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise TypeError(f"{name} must be a whole number, not {value!r}")
+    if not minimum <= value <= maximum:
+        raise ValueError(f"{name} = {value} is outside {minimum} to {maximum}")
+    return value
+
+
+def tag(value):
+    """A length as it appears in a cell name: 0.13 becomes 0p13."""
+    return f"{value:g}".replace(".", "p")
 
 
 def snap_up(value):

@@ -12,9 +12,9 @@ FIXTURE = TESTS / "fixtures" / "diffpair_p_w2_l0p3_f3.spice"
 HAND = TESTS / "cases" / "balance_hand.spice"
 
 
-def write(folder, body):
-    path = folder / "pair.spice"
-    path.write_text(f"* test pair\n.subckt pair DA DB GA GB S VSS\n{body}\n.ends pair\n")
+def write(folder, body, cell="pair", stem="pair"):
+    path = folder / f"{stem}.spice"
+    path.write_text(f"* test pair\n.subckt {cell} DA DB GA GB S VSS\n{body}\n.ends {cell}\n")
     return path
 
 
@@ -28,21 +28,27 @@ def pair(da, db):
     return f"Cw0 DA DB 1.3f\nCw1 DA S {da}\nCw2 DB S {db}\nCw3 GA GB 1.4f"
 
 
+def gates(ga, gb):
+    return ("X0 DA GA S VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u\n"
+            "X1 DB GB S VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u\n"
+            f"Cw0 DA DB 1.3f\nCw1 GA GB 1.4f\nCw2 GA S {ga}\nCw3 GB S {gb}")
+
+
 # LIMIT
 @pytest.mark.parametrize("da, db, larger", [("1.201f", "1f", "DA"), ("1f", "1.201f", "DB")])
 def test_just_past_limit_fails(tmp_path, capsys, da, db, larger):
     code, out, _ = run(capsys, write(tmp_path, pair(da, db)), "--nets", "DA", "DB")
     assert code == 1
-    assert "difference = 0.201 fF (limit 0.2 fF)" in out
-    assert f"FAIL: {larger} exceeds" in out
+    assert "pair: difference = 0.201 fF (limit 0.2 fF)" in out
+    assert f"pair: FAIL: {larger} exceeds" in out
 
 
 @pytest.mark.parametrize("da, db", [("1.199f", "1f"), ("1f", "1.199f")])
 def test_just_inside_limit_passes(tmp_path, capsys, da, db):
     code, out, _ = run(capsys, write(tmp_path, pair(da, db)), "--nets", "DA", "DB")
     assert code == 0
-    assert "difference = 0.199 fF (limit 0.2 fF)" in out
-    assert "PASS" in out
+    assert "pair: difference = 0.199 fF (limit 0.2 fF)" in out
+    assert "pair: PASS: DA and DB agree within 0.2 fF" in out
 
 
 def test_limit_option(tmp_path, capsys):
@@ -58,22 +64,84 @@ def test_command_line(tmp_path):
         [sys.executable, "-m", "insetcells.checks.balance", str(netlist), "--nets", "DA", "DB"],
         cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
-    assert result.stdout.startswith("DA = 2.600 fF (wiring 2.600 fF")
-    assert "DB = 2.300 fF" in result.stdout
+    assert result.stdout.startswith("pair: DA = 2.600 fF (wiring 2.600 fF")
+    assert "\npair: DB = 2.300 fF" in result.stdout
+    assert result.stderr == ""
+
+
+# CELL NAME
+@pytest.mark.parametrize("da, db, expected", [("1.1f", "1f", 0), ("1.3f", "1f", 1)])
+def test_cell_name_on_every_line(tmp_path, capsys, da, db, expected):
+    netlist = write(tmp_path, pair(da, db), cell="diffpair_n_w1_l0p13_f1_d1", stem="extracted")
+    code, out, err = run(capsys, netlist, "--nets", "DA", "DB")
+    assert code == expected
+    lines = out.splitlines()
+    assert len(lines) == 5
+    assert all(line.startswith("diffpair_n_w1_l0p13_f1_d1: ") for line in lines)
+    assert err == ""
+
+
+def test_cell_name_on_measurement_error(tmp_path, capsys):
+    netlist = write(tmp_path, pair("1f", "1f"), cell="diffpair_n_w1_l0p13_f1_d1", stem="extracted")
+    code, out, err = run(capsys, netlist, "--nets", "DA", "DX")
+    assert code == 2
+    assert err.startswith("diffpair_n_w1_l0p13_f1_d1: balance: net DX is not in")
+    assert out == ""
+
+
+def test_stem_on_missing_netlist(tmp_path, capsys):
+    code, out, err = run(capsys, tmp_path / "diffpair_n_w1_l0p13_f1_d1.spice", "--nets", "DA", "DB")
+    assert code == 2
+    assert err.startswith("diffpair_n_w1_l0p13_f1_d1: balance: netlist ")
+    assert err.rstrip().endswith("does not exist")
+    assert out == ""
+
+
+def test_stem_on_garbled_netlist(tmp_path, capsys):
+    netlist = write(tmp_path, pair("1.2.3f", "1f"), cell="pair", stem="diffpair_n_w1_l0p13_f1_d1")
+    code, out, err = run(capsys, netlist, "--nets", "DA", "DB")
+    assert code == 2
+    assert err.startswith("diffpair_n_w1_l0p13_f1_d1: balance: diffpair_n_w1_l0p13_f1_d1.spice line 4: ")
+    assert out == ""
+
+
+# GATE PAIR
+@pytest.mark.parametrize("ga, gb, larger, smaller", [("1.201f", "1f", "GA", "GB"), ("1f", "1.201f", "GB", "GA")])
+def test_gates_just_past_limit_fail(tmp_path, capsys, monkeypatch, ga, gb, larger, smaller):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    code, out, err = run(capsys, write(tmp_path, gates(ga, gb)), "--nets", "GA", "GB")
+    assert code == 1
+    assert f"pair: {larger} = 2.601 fF (wiring 2.601 fF from 2 capacitors, junction 0.000 fF from 0 diffusions)" in out
+    assert f"pair: {smaller} = 2.400 fF (wiring 2.400 fF from 2 capacitors, junction 0.000 fF from 0 diffusions)" in out
+    assert "pair: junction coefficients: no device diffusion on these nets" in out
+    assert "pair: difference = 0.201 fF (limit 0.2 fF)" in out
+    assert f"pair: FAIL: {larger} exceeds {smaller} by 0.201 fF, over the 0.2 fF limit" in out
+    assert err == ""
+
+
+@pytest.mark.parametrize("ga, gb", [("1.199f", "1f"), ("1f", "1.199f")])
+def test_gates_just_inside_limit_pass(tmp_path, capsys, monkeypatch, ga, gb):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    code, out, err = run(capsys, write(tmp_path, gates(ga, gb)), "--nets", "GA", "GB")
+    assert code == 0
+    assert "junction 0.000 fF from 0 diffusions" in out
+    assert "pair: difference = 0.199 fF (limit 0.2 fF)" in out
+    assert "pair: PASS: GA and GB agree within 0.2 fF" in out
+    assert err == ""
 
 
 # FAILURES
 def test_missing_net_fails(tmp_path, capsys):
     code, out, err = run(capsys, write(tmp_path, pair("1f", "1f")), "--nets", "DA", "DX")
     assert code == 2
-    assert "net DX is not in" in err
+    assert err.startswith("pair: balance: net DX is not in")
     assert out == ""
 
 
 def test_missing_file_fails(tmp_path, capsys):
     code, out, err = run(capsys, tmp_path / "absent.spice", "--nets", "DA", "DB")
     assert code == 2
-    assert "does not exist" in err
+    assert err.startswith("absent: balance: ") and "does not exist" in err
     assert out == ""
 
 
@@ -171,7 +239,7 @@ def test_hand_calculated_case(capsys):
     # 4.7137 fF against 5.3813 fF
     code, out, _ = run(capsys, HAND, "--nets", "DA", "DB")
     assert code == 1
-    assert "difference = 0.668 fF" in out
+    assert "balance_hand: difference = 0.668 fF" in out
 
 
 # EXTRACTED PAIR
@@ -186,4 +254,11 @@ def test_extracted_fixture_balances(capsys):
 
     code, out, _ = run(capsys, FIXTURE, "--nets", "DA", "DB")
     assert code == 0
-    assert "PASS" in out
+    assert "diffpair_p_w2_l0p3_f3: PASS: DA and DB agree" in out
+
+
+def test_extracted_fixture_gates_of_the_old_layout_fail(capsys):
+    code, out, _ = run(capsys, FIXTURE, "--nets", "GA", "GB")
+    assert code == 1
+    assert "diffpair_p_w2_l0p3_f3: difference = 0.599 fF (limit 0.2 fF)" in out
+    assert "diffpair_p_w2_l0p3_f3: FAIL: GA exceeds GB" in out

@@ -64,6 +64,7 @@ class Device:
 @dataclass
 class Netlist:
     path: pathlib.Path
+    name: str               # of the subcircuit, else the file stem
     capacitors: list = field(default_factory=list)
     devices: list = field(default_factory=list)
     others: list = field(default_factory=list)      # (name, model, nodes, line) of other subcircuits
@@ -106,7 +107,7 @@ def read_netlist(path):
         raise BalanceError(f"netlist {path} does not exist")
     if not path.is_file():
         raise BalanceError(f"netlist {path} is not a file")
-    netlist = Netlist(path)
+    netlist = Netlist(path, path.stem)
     subcircuits = 0
 
     for number, line in logical_lines(path.read_text(errors="replace")):
@@ -125,6 +126,9 @@ def read_netlist(path):
                 subcircuits += 1
                 if subcircuits > 1:
                     raise BalanceError(f"{where}: a second .subckt, the check needs one flat subcircuit")
+                if len(words) < 2:
+                    raise BalanceError(f"{where}: a .subckt without a name")
+                netlist.name = line.split()[1]
                 netlist.nets.update(word for word in words[2:] if "=" not in word)
             continue
 
@@ -348,25 +352,29 @@ def measure(netlist, nets, folder=None):
 
 
 # REPORT
-def report(readings, junctions, limit=LIMIT, out=None):
+def report(name, readings, junctions, limit=LIMIT, out=None):
     out = out or sys.stdout
+
+    def say(text):
+        print(f"{name}: {text}", file=out)
+
     for reading in readings:
-        print(f"{reading.net} = {reading.total:.3f} fF (wiring {reading.wiring:.3f} fF from {reading.capacitors} capacitors, "
-              f"junction {reading.junction:.3f} fF from {reading.diffusions} diffusions)", file=out)
+        say(f"{reading.net} = {reading.total:.3f} fF (wiring {reading.wiring:.3f} fF from {reading.capacitors} capacitors, "
+            f"junction {reading.junction:.3f} fF from {reading.diffusions} diffusions)")
     for card in junctions:
-        print(f"junction coefficients: {card.model} {CORNER}, bottom {card.area:.5g} F/m2, "
-              f"STI edge {card.perimeter:.5g} F/m, at zero bias and TRJ, from {card.source}", file=out)
+        say(f"junction coefficients: {card.model} {CORNER}, bottom {card.area:.5g} F/m2, "
+            f"STI edge {card.perimeter:.5g} F/m, at zero bias and TRJ, from {card.source}")
     if not junctions:
-        print("junction coefficients: no device diffusion on these nets", file=out)
+        say("junction coefficients: no device diffusion on these nets")
 
     first, second = readings
     difference = abs(first.total - second.total)
-    print(f"difference = {difference:.3f} fF (limit {limit:g} fF)", file=out)
+    say(f"difference = {difference:.3f} fF (limit {limit:g} fF)")
     if difference > limit:
         larger, smaller = (first, second) if first.total > second.total else (second, first)
-        print(f"FAIL: {larger.net} exceeds {smaller.net} by {difference:.3f} fF, over the {limit:g} fF limit", file=out)
+        say(f"FAIL: {larger.net} exceeds {smaller.net} by {difference:.3f} fF, over the {limit:g} fF limit")
         return 1
-    print(f"PASS: {first.net} and {second.net} agree within {limit:g} fF", file=out)
+    say(f"PASS: {first.net} and {second.net} agree within {limit:g} fF")
     return 0
 
 
@@ -385,11 +393,15 @@ def main(argv=None):
 
     try:
         netlist = read_netlist(arguments.netlist)
+    except BalanceError as error:
+        print(f"{pathlib.Path(arguments.netlist).stem}: balance: {error}", file=sys.stderr)
+        return 2
+    try:
         readings, junctions = measure(netlist, arguments.nets)
     except BalanceError as error:
-        print(f"balance: {error}", file=sys.stderr)
+        print(f"{netlist.name}: balance: {error}", file=sys.stderr)
         return 2
-    return report(readings, junctions, arguments.limit)
+    return report(netlist.name, readings, junctions, arguments.limit)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from insetcells import draw, tech
+from insetcells import devices, draw, tech
 from insetcells.devices import MosRow, draw_column, draw_tracks
 from insetcells.primitives import guardring
 
@@ -8,6 +8,8 @@ ROW_GAP = 0.30          # Metal1 and Metal2 clearance between the two rows
 COLUMN_PITCH = 0.44
 COLUMN_OFFSET = 0.60    # first Metal3 column from the rows' extent
 RING_MARGIN = 0.40      # rows and columns to the ring's inner edge
+MAX_FINGERS = 15
+MAX_DUMMIES = 4
 
 
 @dataclass(frozen=True)
@@ -21,10 +23,14 @@ class DiffPair:
     dummies: int = 1        # dummy fingers at each end of each row
 
     def __post_init__(self):
-        if self.fingers < 1 or self.fingers % 2 == 0:
+        if self.kind not in ("nmos", "pmos"):
+            raise ValueError(f"kind must be 'nmos' or 'pmos', not {self.kind!r}")
+        object.__setattr__(self, "w", tech.length("w", self.w, devices.W_MIN, devices.W_MAX))
+        object.__setattr__(self, "l", tech.length("l", self.l, devices.L_MIN, devices.L_MAX))
+        tech.count("fingers", self.fingers, 1, MAX_FINGERS)
+        if self.fingers % 2 == 0:
             raise ValueError("fingers per side and row must be odd, so that the common source sits in the middle")
-        if self.dummies < 1:
-            raise ValueError("a matched row needs at least one dummy at each end")
+        tech.count("dummies", self.dummies, 1, MAX_DUMMIES)
 
     @property
     def rail(self):
@@ -32,7 +38,7 @@ class DiffPair:
 
     @property
     def name(self):
-        return f"diffpair_{self.kind[0]}_w{_tag(self.w)}_l{_tag(self.l)}_f{self.fingers}"
+        return f"diffpair_{self.kind[0]}_w{tech.tag(self.w)}_l{tech.tag(self.l)}_f{self.fingers}_d{self.dummies}"
 
     @property
     def ports(self):
@@ -51,22 +57,19 @@ class DiffPair:
         return MosRow(self.kind, self.w, self.l, gates, strips, dummies)
 
 
-def _tag(value):
-    return f"{value:g}".replace(".", "p")
-
-
 def build(pair):
     canvas = draw.Canvas.new(pair.name)
     upper = pair.row("A", "B")
     lower = pair.row("B", "A")
 
     # ROWS
-    # The drain tracks swap height between the rows, so each drain has one track next to the
-    # strips and one next to the source track.
+    # The lower row is the upper one mirrored with A and B swapped, strips facing strips. Each
+    # gate then has one track next to its Activ and one at the ring, and each drain one track
+    # next to its strips and one between the other drain and the source.
     rail = pair.rail
-    lower_plan = lower.draw(canvas, 0.0, 0.0, gate_order=["GB", "GA"], strip_order=["DB", "DA", "S"])
+    lower_plan = lower.draw(canvas, 0.0, 0.0, gate_order=["GB", "GA"], strip_order=["DB", "DA", "S"], flip=True)
     lower_top = lower_plan.extent[3]
-    upper_y = lower_top + ROW_GAP + upper.height_below(["DA", "DB", "S"])
+    upper_y = tech.snap(lower_top + ROW_GAP + upper.height_below(["DA", "DB", "S"]))
     upper_plan = upper.draw(canvas, 0.0, upper_y, gate_order=["GA", "GB"], strip_order=["DA", "DB", "S"])
     for plan in (lower_plan, upper_plan):
         x1, y1, x2, y2 = plan.activ

@@ -1,9 +1,14 @@
+from dataclasses import dataclass
+
 import klayout.db as db
 
 from insetcells import draw, tech
 
 WIDTH = tech.CNT_A + 2 * tech.CNT_C         # narrowest Activ that holds a contact row
-METAL = tech.CNT_A + 2 * tech.M1_C1         # Metal1 over the contacts, below the M1.e width
+MAX_WIDTH = 1.5                             # four contact rows, below the Cnt.b1 arrays
+MIN_INNER = 1.0
+MAX_INNER = 1000.0
+RAILS = {"p": "VSS", "n": "VDD"}
 
 
 def frame(x1, y1, x2, y2, width):
@@ -15,21 +20,26 @@ def frame(x1, y1, x2, y2, width):
     return db.Region(outer) - db.Region(inner)
 
 
+def contact_rows(width):
+    """Centres of the contact rows across a ring of `width`, from its outer edge, and the array's inset."""
+    rows = draw.centred_count(width, tech.CNT_A, tech.CNT_B, tech.CNT_C)
+    span = rows * tech.CNT_A + (rows - 1) * tech.CNT_B
+    inset = tech.snap((width - span) / 2 - tech.GRID / 4)
+    return [inset + tech.CNT_A / 2 + index * (tech.CNT_A + tech.CNT_B) for index in range(rows)], inset
+
+
 def guardring(canvas, box, kind, net, width=WIDTH, label=True):
     """Draw a ring whose Activ starts at the edge of `box` (x1, y1, x2, y2) and is `width` wide.
 
     Returns the outer edge of the ring with its pSD, or for an n ring of the NWell that
     nwell() draws around it.
     """
-    if kind not in ("p", "n"):
+    if kind not in RAILS:
         raise ValueError(f"ring kind must be 'p' or 'n', not {kind!r}")
-    if width < WIDTH - 1e-9:
-        raise ValueError(f"ring width {width} um leaves no room for a contact row")
-    x1, y1, x2, y2 = (tech.snap(v) for v in box)
-    width = tech.snap(width)
-    inner_span = min(x2 - x1, y2 - y1)
-    if inner_span < tech.ACT_B:
-        raise ValueError("ring inner box is narrower than Act.b")
+    width = tech.length("ring width", width, WIDTH, MAX_WIDTH)
+    x1, y1, x2, y2 = (tech.length("ring box", value, -1e6, 1e6) for value in box)
+    if min(x2 - x1, y2 - y1) < MIN_INNER - 1e-9:
+        raise ValueError(f"ring inner box {x2 - x1:g} x {y2 - y1:g} um is below {MIN_INNER:g} um")
 
     canvas.polygon(tech.ACTIV, frame(x1, y1, x2, y2, width))
     if kind == "p":
@@ -39,22 +49,23 @@ def guardring(canvas, box, kind, net, width=WIDTH, label=True):
     else:
         reach = width + tech.NW_E
 
-    # CONTACTS AND METAL1
-    middle = width / 2
-    margin = tech.CNT_C
-    left, right = x1 - middle, x2 + middle
-    bottom, top = y1 - middle, y2 + middle
-    for y in (bottom, top):
-        draw.cut_row(canvas, tech.CONT, y, left - middle, right + middle,
-                     tech.CNT_A, tech.CNT_B, margin)
-    for x in (left, right):
-        draw.cut_column(canvas, tech.CONT, x, bottom + middle, top - middle,
-                        tech.CNT_A, tech.CNT_B, tech.CNT_B)
-    metal_gap = (width - METAL) / 2
-    canvas.polygon(tech.METAL1, frame(x1 - metal_gap, y1 - metal_gap, x2 + metal_gap,
-                                      y2 + metal_gap, METAL))
+    # CONTACTS
+    # The horizontal rows run through the corners, so they keep the same inset from the outer
+    # edge as from the sides and the Metal1 frame covers their end cuts too.
+    rows, inset = contact_rows(width)
+    for offset in rows:
+        for y in (y1 - width + offset, y2 + width - offset):
+            draw.cut_row(canvas, tech.CONT, y, x1 - width, x2 + width, tech.CNT_A, tech.CNT_B, inset)
+        for x in (x1 - width + offset, x2 + width - offset):
+            draw.cut_column(canvas, tech.CONT, x, y1, y2, tech.CNT_A, tech.CNT_B, tech.CNT_B)
+
+    # METAL1
+    metal_gap = inset - tech.M1_C1
+    metal = width - 2 * metal_gap
+    canvas.polygon(tech.METAL1, frame(x1 - metal_gap, y1 - metal_gap, x2 + metal_gap, y2 + metal_gap, metal))
     if label:
-        canvas.pin(0, net, left - METAL / 2, bottom - METAL / 2, left + METAL / 2, bottom + METAL / 2)
+        corner = (x1 - width + metal_gap, y1 - width + metal_gap)
+        canvas.pin(0, net, corner[0], corner[1], corner[0] + metal, corner[1] + metal)
     return (x1 - reach, y1 - reach, x2 + reach, y2 + reach)
 
 
@@ -64,3 +75,42 @@ def nwell(canvas, box, ring_width=WIDTH):
     reach = ring_width + tech.NW_E
     canvas.box(tech.NWELL, x1 - reach, y1 - reach, x2 + reach, y2 + reach)
 
+
+@dataclass(frozen=True)
+class GuardRing:
+    """A bare tap ring around an empty box, for a designer to place around devices of their own."""
+
+    kind: str = "p"
+    inner_width: float = 6.0
+    inner_height: float = 4.0
+    width: float = WIDTH
+
+    def __post_init__(self):
+        if self.kind not in RAILS:
+            raise ValueError(f"ring kind must be 'p' or 'n', not {self.kind!r}")
+        for key in ("inner_width", "inner_height"):
+            object.__setattr__(self, key, tech.length(key, getattr(self, key), MIN_INNER, MAX_INNER))
+        object.__setattr__(self, "width", tech.length("width", self.width, WIDTH, MAX_WIDTH))
+
+    @property
+    def rail(self):
+        return RAILS[self.kind]
+
+    @property
+    def name(self):
+        size = f"{tech.tag(self.inner_width)}x{tech.tag(self.inner_height)}"
+        return f"guardring_{self.kind}_{size}_w{tech.tag(self.width)}"
+
+    def draw(self, canvas, x0=0.0, y0=0.0, label=True):
+        """Ring around the box whose lower left corner is (x0, y0); returns its outer edge."""
+        box = (x0, y0, x0 + self.inner_width, y0 + self.inner_height)
+        edge = guardring(canvas, box, self.kind, self.rail, width=self.width, label=label)
+        if self.kind == "n":
+            nwell(canvas, box, ring_width=self.width)
+        return edge
+
+
+def build(ring):
+    canvas = draw.Canvas.new(ring.name)
+    ring.draw(canvas)
+    return canvas

@@ -7,6 +7,7 @@ from insetcells.primitives import guardring
 COLUMN_PITCH = 0.44
 COLUMN_OFFSET = 0.60
 RING_MARGIN = 0.40
+MAX_INNER = 30.0        # transistor within 20 um of its tie
 
 
 @dataclass(frozen=True)
@@ -50,11 +51,31 @@ def place(canvas, mos, x0=0.0, y0=0.0):
 
 @dataclass(frozen=True)
 class RingCell:
-    """A tap ring of a given inner size and width around a small transistor of the ring's kind."""
+    """A tap ring of a given inner size and width around a small transistor of the ring's kind.
+
+    The sign-off LVS needs a device in every cell, so rings are signed off in this form.
+    """
+
     kind: str = "p"
     inner_width: float = 6.0
     inner_height: float = 4.0
     width: float = guardring.WIDTH
+
+    def __post_init__(self):
+        ring = guardring.GuardRing(self.kind, self.inner_width, self.inner_height, self.width)
+        for key in ("inner_width", "inner_height", "width"):
+            object.__setattr__(self, key, getattr(ring, key))
+        need_x, need_y = self.need()
+        if need_x > ring.inner_width + 1e-9 or need_y > ring.inner_height + 1e-9:
+            raise ValueError(f"{self.name}: the transistor needs an inner box of {need_x:g} x {need_y:g} um")
+        for value in (ring.inner_width, ring.inner_height):
+            if value > MAX_INNER + 1e-9:
+                raise ValueError(f"{self.name}: an inner box over {MAX_INNER:g} um leaves the transistor "
+                                 f"out of LU.a and LU.b reach of its ring")
+
+    @property
+    def ring(self):
+        return guardring.GuardRing(self.kind, self.inner_width, self.inner_height, self.width)
 
     @property
     def mos(self):
@@ -62,29 +83,27 @@ class RingCell:
 
     @property
     def name(self):
-        tag = lambda value: f"{value:g}".replace(".", "p")
-        return f"guardring_{self.kind}_{tag(self.inner_width)}x{tag(self.inner_height)}_w{tag(self.width)}"
+        return self.ring.name.replace("guardring_", "ringmos_", 1)
 
     @property
     def ports(self):
         return ["D", "G", "S", self.mos.rail]
 
+    def need(self):
+        """Inner box that the transistor and its margins take."""
+        probe = draw.Canvas.new("probe")
+        x1, y1, x2, y2 = place(probe, self.mos)
+        return tech.snap(x2 - x1 + 2 * RING_MARGIN), tech.snap(y2 - y1 + 2 * RING_MARGIN)
+
 
 def build_ring_cell(cell):
     canvas = draw.Canvas.new(cell.name)
-    box = (0.0, 0.0, cell.inner_width, cell.inner_height)
     probe = draw.Canvas.new("probe")
     x1, y1, x2, y2 = place(probe, cell.mos)
-    need_x = x2 - x1 + 2 * RING_MARGIN
-    need_y = y2 - y1 + 2 * RING_MARGIN
-    if need_x > cell.inner_width + 1e-9 or need_y > cell.inner_height + 1e-9:
-        raise ValueError(f"{cell.name}: the transistor needs an inner box of {need_x:.2f} x {need_y:.2f} um")
     dx = tech.snap((cell.inner_width - (x2 - x1)) / 2 - x1)
     dy = tech.snap((cell.inner_height - (y2 - y1)) / 2 - y1)
     place(canvas, cell.mos, dx, dy)
-    guardring.guardring(canvas, box, cell.kind, cell.mos.rail, width=cell.width)
-    if cell.kind == "n":
-        guardring.nwell(canvas, box, ring_width=cell.width)
+    cell.ring.draw(canvas)
     return canvas
 
 
