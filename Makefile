@@ -20,6 +20,7 @@ build: $(PYTHON)
 # Refresh the committed hand-over views from a fresh build
 views: build
 	mkdir -p xschem
+	rm -f xschem/*.sch xschem/*.sym
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 
 checks: build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of the first release was reviewed before any design work by reviewers who had only the specification and the architecture. Each finding below came with a failing case, and the architecture was fixed before design started. A second reading of the architecture and the specification added the cases S1 to S4. They were found by reasoning, nothing was simulated for them, and each belongs to a block that is not built yet. The change D1 was made while the primitives were drawn.
+The architecture of the first release was reviewed before any design work by reviewers who had only the specification and the architecture. Each finding below came with a failing case, and the architecture was fixed before design started. A second reading of the architecture and the specification added the cases S1 to S4. They were found by reasoning, nothing was simulated for them, and each belongs to a block that is not built yet. The changes D1 and D2 were made while the primitives were drawn.
 
 Severity is *serious* where the case breaks a binding row or the function, and *minor* where it costs margin, time or a stretch row. A test or run marked *later* belongs to a block that is not built yet. Its row stays in signoff/pending until the run exists.
 
@@ -112,3 +112,7 @@ Minor findings
      - Dummies with the gate on the off rail and both diffusions on one net extract as devices with two nets. The sign-off LVS drops only devices whose drain, gate and source share one net, so such dummies fail LVS against a schematic of active devices.
      - The dummy's gate is strapped in Metal1 to its own diffusion. It stays off (Vgs = 0 for either type), and its gate loads the drain it sits on, equally on both sides of a pair.
      - LVS of every listed primitive in signoff/primitives.toml, and the dummy rule of the layout check.
+   * - D2
+     - Both rows of the matched pair drawn gates up put a GA track beside the other row's source track, while the outer GB track faced the ring. GA carried 0.25 to 0.85 fF more than GB on the first five pairs, extracted at commit 5cc3e92. On the amplifier's floating inputs (500 fF of coarse DAC) 0.25 fF and a 0.5 V step of the common source give about 0.25 mV, half the offset_systematic row.
+     - The lower row is drawn mirrored, strips facing strips, so each gate has one track beside its own Activ and one at the ring, and the source tracks of the two rows face each other.
+     - The balance of GA against GB, with the drains' 0.2 fF limit, on every listed pair in ``make checks``.
