@@ -23,7 +23,7 @@ The project needs these tools on the machine:
 
 ## Drawing your own sizes
 
-A cell's name holds all of its parameters, so any size within the generators' bounds can be built by name or from its parameters. Each command below writes `gds/NAME.gds`, `xschem/NAME.sch`, `xschem/NAME.sym` and `netlist/NAME.spice` under the folder given with `--out`.
+A cell's name holds all of its parameters, so any size within the generators' bounds can be built by name or from its parameters. Each command below writes `gds/NAME.gds`, `xschem/NAME.sch`, `xschem/NAME.sym` and `netlist/NAME.spice` under the folder given with `--out`. Run it with the Python of `.venv` (or of an environment where `pip install .` was run), and with `PDK_ROOT` set, because xschem writes the netlist from the kit's symbols.
 
 ```
 python -m insetcells.build --out mine diffpair_n_w4_l0p5_f5_d1
@@ -86,7 +86,7 @@ schematic = "mine/netlist/{cell}.spice"
 | `insetcells/cells.py` | the sign-off list, the views of a cell and the parameter sets read from names |
 | `insetcells/primitives/` | guard ring, matched pair, ringed transistor |
 | `insetcells/views/` | xschem schematic and symbol writers |
-| `insetcells/checks/` | the layout check and the drain balance measurement |
+| `insetcells/checks/` | the layout check and the capacitance balance measurement |
 | `signoff/` | sign-off configurations, the copies of the locked limits and the pending list |
 | `xschem/` | generated schematics and symbols, committed as hand-over views |
 | `tests/` | pytest suites, `cases/` (own inputs), `fixtures/` (files from other tools), `faults/` (planted faults) |
