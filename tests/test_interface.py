@@ -79,6 +79,14 @@ def test_off_grid_values_are_refused(make, message):
         make()
 
 
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), -float("inf")])
+def test_values_that_are_not_finite_are_refused(value):
+    with pytest.raises(ValueError, match="must be finite"):
+        cells.DiffPair("nmos", w=value)
+    with pytest.raises(ValueError, match="must be finite"):
+        cells.GuardRing("p", 6.0, value)
+
+
 def test_values_within_rounding_of_the_grid_are_snapped_once():
     pair = cells.DiffPair("nmos", w=0.1 * 3, l=0.13)
     assert pair.w == 0.3 and pair.name == "diffpair_n_w0p3_l0p13_f1_d1"
