@@ -19,18 +19,13 @@ build: $(PYTHON)
 
 # Refresh the committed hand-over views from a fresh build
 views: build
-	mkdir -p xschem
-	rm -f xschem/*.sch xschem/*.sym
+	mkdir -p xschem lef
+	rm -f xschem/*.sch xschem/*.sym lef/*.lef
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
+	cp build/lef/*.lef lef/
 
 checks: build
 	$(PYTHON) -m insetcells.checks.layout build/gds/*.gds
-	pairs=$$(ls build/gds | sed -n 's/^\(diffpair_.*\)\.gds$$/\1/p'); \
-	signoff extract signoff/primitives.toml $$pairs && \
-	status=0; for cell in $$pairs; do \
-		$(PYTHON) -m insetcells.checks.balance build/extracted/$$cell.spice --nets DA DB || status=1; \
-		$(PYTHON) -m insetcells.checks.balance build/extracted/$$cell.spice --nets GA GB || status=1; \
-	done; exit $$status
 
 signoff: build
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -1,1 +1,1 @@
-from insetcells.cells import DiffPair, GuardRing, RingCell, write_views
+from insetcells.cells import CapBank, CsInv, DiffPair, GuardRing, MimCap, RingCell, write_views

@@ -3,13 +3,16 @@ import re
 from dataclasses import fields
 
 from insetcells import tech
-from insetcells.primitives import diffpair, guardring, mos
-from insetcells.views import xschem
+from insetcells.primitives import capbank, csinv, diffpair, guardring, mimcap, mos
+from insetcells.views import lef, xschem
 from insetcells.views.xschem import Port, mos as mos_device
 
 DiffPair = diffpair.DiffPair
 GuardRing = guardring.GuardRing
 RingCell = mos.RingCell
+CsInv = csinv.CsInv
+CapBank = capbank.CapBank
+MimCap = mimcap.MimCap
 
 # SIGN-OFF LIST
 PRIMITIVES = [
@@ -61,6 +64,38 @@ PRIMITIVES = [
     RingCell("n", 7.0, 5.0, width=guardring.MAX_WIDTH),
     RingCell("p", 4.32, 3.345),
     RingCell("n", mos.MAX_INNER, mos.MAX_INNER),
+
+    # current-starved inverters: the DLL stage, a larger stage and the edges
+    CsInv(),
+    CsInv(wn=0.5, wp=1.0, wsn=1.0, wsp=2.0),
+    CsInv(wn=0.3, ln=0.13, wp=0.3, lp=0.13, wsn=0.3, lsn=0.13, wsp=0.3, lsp=0.13),
+    CsInv(lsn=2.0, lsp=2.0),
+    CsInv(wn=5.0, wp=5.0, wsn=5.0, wsp=5.0),
+    CsInv(wn=10.0, ln=10.0, wp=10.0, lp=10.0, wsn=10.0, lsn=10.0, wsp=10.0, lsp=10.0),
+    CsInv(wn=0.305, ln=0.135, wp=0.615, lp=0.185, wsn=0.605, lsn=0.505, wsp=1.255, lsp=0.495),
+    CsInv(wn=0.3, ln=10.0, wp=0.3, lp=10.0, wsn=10.0, lsn=0.13, wsp=10.0, lsp=0.13),
+    CsInv(wn=10.0, ln=0.13, wp=10.0, lp=0.13, wsn=0.3, lsn=10.0, wsp=0.3, lsp=10.0),
+    CsInv(wn=0.3, ln=0.13, wp=10.0, lp=3.0, wsn=4.0, lsn=0.13, wsp=0.3, lsp=1.0),
+
+    # MIM units: the smallest, the benches' 200 fF load and a long one
+    MimCap(1.145, 1.145),
+    MimCap(11.5, 11.5),
+    MimCap(3.0, 20.0),
+
+    # 7-bit banks with plain units, fractional low bits and a coupling MIM, shielded plates
+    CapBank(shield=1),
+    CapBank(fraction=4, shield=1),
+    CapBank(coupling=12.0, shield=1),
+
+    # a 7-bit bank whose bits share their plates
+    CapBank(),
+
+    # banks at the edges the generator accepts
+    CapBank(bits=3, shield=1),
+    CapBank(bits=4, fraction=2, switch=0.35),
+    CapBank(bits=1, unit=1.145, switch=1.0),
+    CapBank(bits=5, unit=2.0, fraction=2, switch=0.35, coupling=40.0, shield=1),
+    CapBank(bits=7, unit=2.0, shield=1),
 ]
 
 
@@ -75,6 +110,12 @@ def views(cell):
         canvas = mos.build_ring_cell(cell)
         ports = [Port("D", "inout"), Port("G", "in"), Port("S", "inout"), Port(cell.mos.rail, "inout")]
         devices = [mos_device(name, nets, model, w, l, ng) for name, nets, model, w, l, ng in mos.netlist(cell.mos)]
+    elif isinstance(cell, (CsInv, CapBank, MimCap)):
+        module = {CsInv: csinv, CapBank: capbank, MimCap: mimcap}[type(cell)]
+        canvas = module.build(cell)
+        directions = module.DIRECTIONS
+        ports = [Port(name, directions.get(name, "in")) for name in cell.ports]
+        devices = module.devices(cell)
     elif isinstance(cell, GuardRing):
         canvas = guardring.build(cell)
         ports = [Port(cell.rail, "inout")]
@@ -85,30 +126,39 @@ def views(cell):
 
 
 def write_views(cell, root):
-    """Write the layout, xschem schematic and symbol and SPICE netlist of one cell under `root`."""
+    """Write the layout, LEF, xschem schematic and symbol and SPICE netlist of one cell under `root`."""
     root = pathlib.Path(root)
     canvas, ports, devices = views(cell)
     gds = root / "gds" / f"{cell.name}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     canvas.write(gds)
+    abstract = lef.write(canvas, ports, root / "lef")
     schematic = xschem.write(root / "xschem", cell.name, ports, devices)
     netlist = xschem.netlist(schematic, root / "netlist")
-    return {"gds": gds, "schematic": schematic, "symbol": schematic.with_suffix(".sym"), "netlist": netlist}
+    return {"gds": gds, "lef": abstract, "schematic": schematic, "symbol": schematic.with_suffix(".sym"),
+            "netlist": netlist}
 
 
 # PARAMETER SETS FROM NAMES AND WORDS
 WORDS = {int: "a whole number", float: "a number", str: "a word"}
-KINDS = {"diffpair": DiffPair, "guardring": GuardRing, "ringmos": RingCell}
+KINDS = {"diffpair": DiffPair, "guardring": GuardRing, "ringmos": RingCell, "csinv": CsInv, "capbank": CapBank,
+         "mimcap": MimCap}
 TAG = r"(\d+(?:p\d+)?)"
 NAMES = {
     "diffpair": re.compile(rf"diffpair_([np])_w{TAG}_l{TAG}_f(\d+)_d(\d+)"),
     "guardring": re.compile(rf"guardring_([np])_{TAG}x{TAG}_w{TAG}"),
     "ringmos": re.compile(rf"ringmos_([np])_{TAG}x{TAG}_w{TAG}"),
+    "csinv": re.compile(rf"csinv_n{TAG}x{TAG}_p{TAG}x{TAG}_sn{TAG}x{TAG}_sp{TAG}x{TAG}"),
+    "capbank": re.compile(rf"capbank_b(\d+)_u{TAG}_f(\d+)_s{TAG}_c{TAG}(_sh)?"),
+    "mimcap": re.compile(rf"mimcap_w{TAG}_l{TAG}"),
 }
 EXAMPLES = {
     "diffpair": "diffpair_n_w4_l0p5_f5_d1",
     "guardring": "guardring_p_6x4_w0p3",
     "ringmos": "ringmos_p_6x4_w0p3",
+    "csinv": "csinv_n0p3x0p13_p0p6x0p13_sn0p6x0p5_sp1p5x0p5",
+    "capbank": "capbank_b7_u1p24_f1_s0p5_c0",
+    "mimcap": "mimcap_w11p5_l11p5",
 }
 
 
@@ -125,6 +175,13 @@ def from_name(name):
     if kind == "diffpair":
         cell = DiffPair("nmos" if values[0] == "n" else "pmos", length(values[1]), length(values[2]),
                         int(values[3]), int(values[4]))
+    elif kind == "csinv":
+        cell = CsInv(*(length(value) for value in values))
+    elif kind == "mimcap":
+        cell = MimCap(length(values[0]), length(values[1]))
+    elif kind == "capbank":
+        cell = CapBank(int(values[0]), length(values[1]), int(values[2]), length(values[3]), length(values[4]),
+                       int(values[5] is not None))
     else:
         cell = KINDS[kind](values[0], length(values[1]), length(values[2]), length(values[3]))
     if cell.name != name:

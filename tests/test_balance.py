@@ -1,4 +1,7 @@
+import os
 import pathlib
+import re
+import shutil
 import subprocess
 import sys
 
@@ -10,6 +13,7 @@ TESTS = pathlib.Path(__file__).parent
 ROOT = TESTS.parent
 FIXTURE = TESTS / "fixtures" / "diffpair_p_w2_l0p3_f3.spice"
 HAND = TESTS / "cases" / "balance_hand.spice"
+DUMMIES = TESTS / "cases" / "balance_dummies.spice"
 
 
 def write(folder, body, cell="pair", stem="pair"):
@@ -214,11 +218,12 @@ def test_hand_calculated_case(capsys):
     nmos_area, nmos_perimeter = 0.00097636, 2.5279e-11      # F/m2, F/m
     pmos_area, pmos_perimeter = 0.00086306, 3.1915e-11
 
-    # DA: Cw0 1.5f + Cw1 2000a + Cw2 2.5e-7n; X0 drain and X2 drain, X2 source has as=0
+    # DA: Cw0 1.5f + Cw1 2000a + Cw2 2.5e-7n; X0 drain, X2 drain and source.
+    # X2 has as=0, so the kit gives both its sides 1 um x 0.34 um and 2 x (1 + 0.34) um.
     da_wiring = 1.5 + 2.0 + 0.25
     da_junction = (nmos_area * 0.5e-12 + nmos_perimeter * 3e-6
-                   + nmos_area * 0.34e-12 + nmos_perimeter * 2.68e-6) / 1e-15
-    assert da_junction == pytest.approx(0.48818 + 0.075837 + 0.3319624 + 0.06774772)
+                   + 2 * (nmos_area * 0.34e-12 + nmos_perimeter * 2.68e-6)) / 1e-15
+    assert da_junction == pytest.approx(0.48818 + 0.075837 + 2 * (0.3319624 + 0.06774772))
 
     # DB: Cw0 1.5f + Cw3 2.1e-15 + Cw4 0.0007p; X1 source (nmos) and X3 drain (pmos)
     db_wiring = 1.5 + 2.1 + 0.7
@@ -226,7 +231,7 @@ def test_hand_calculated_case(capsys):
                    + pmos_area * 0.6e-12 + pmos_perimeter * 3.2e-6) / 1e-15
     assert db_junction == pytest.approx(0.390544 + 0.0707812 + 0.517836 + 0.102128)
 
-    readings, junctions = balance.measure(balance.read_netlist(HAND), ["DA", "DB"])
+    readings, junctions, rules = balance.measure(balance.read_netlist(HAND), ["DA", "DB"])
     da, db = readings
     assert da.wiring == pytest.approx(da_wiring, rel=0.01)
     assert da.junction == pytest.approx(da_junction, rel=0.01)
@@ -235,11 +240,15 @@ def test_hand_calculated_case(capsys):
     assert db.junction == pytest.approx(db_junction, rel=0.01)
     assert db.total == pytest.approx(db_wiring + db_junction, rel=0.01)
     assert {card.model for card in junctions} == {"sg13g2_lv_nmos_psp", "sg13g2_lv_pmos_psp"}
+    assert (da.recomputed, db.recomputed) == (["X2"], [])
+    assert [rule.model for rule in rules] == ["sg13_lv_nmos"]
 
-    # 4.7137 fF against 5.3813 fF
+    # 5.1134 fF against 5.3813 fF
     code, out, _ = run(capsys, HAND, "--nets", "DA", "DB")
     assert code == 1
-    assert "balance_hand: difference = 0.668 fF" in out
+    assert "balance_hand: difference = 0.268 fF" in out
+    assert "balance_hand: DA devices with as=0, diffusions computed from w and ng as the kit does: X2" in out
+    assert "balance_hand: DB devices with as=0, diffusions computed from w and ng as the kit does: none" in out
 
 
 # EXTRACTED PAIR
@@ -247,10 +256,11 @@ def test_extracted_fixture_balances(capsys):
     netlist = balance.read_netlist(FIXTURE)
     assert len(netlist.devices) == 20
     assert len(netlist.capacitors) == 21
-    readings, _ = balance.measure(netlist, ["DA", "DB"])
+    readings, _, _ = balance.measure(netlist, ["DA", "DB"])
     for reading in readings:
         assert reading.wiring > 5 and reading.junction > 1
     assert abs(readings[0].total - readings[1].total) < 0.2
+    assert [reading.recomputed for reading in readings] == [["X12", "X14", "X17"], ["X1", "X3", "X13"]]
 
     code, out, _ = run(capsys, FIXTURE, "--nets", "DA", "DB")
     assert code == 0
@@ -262,3 +272,224 @@ def test_extracted_fixture_gates_of_the_old_layout_fail(capsys):
     assert code == 1
     assert "diffpair_p_w2_l0p3_f3: difference = 0.599 fF (limit 0.2 fF)" in out
     assert "diffpair_p_w2_l0p3_f3: FAIL: GA exceeds GB" in out
+
+
+# KIT DIFFUSION RULE
+def fake_kit(folder, subcircuit="w=0.35u l=0.34u ng=1 m=1 as=0 ad=0 pd=0 ps=0 z1=0.4e-6 z2=0.5e-6 wmin=0.2e-6"):
+    """A model folder with round junction coefficients and its own z1, z2 and wmin."""
+    (folder / "cornerMOSlv.lib").write_text(".lib mos_tt\n.include mos.lib\n.endl mos_tt\n")
+    (folder / "mos.lib").write_text(
+        ".param scale_bottom=1\n"
+        f".subckt sg13_lv_nmos d g s b\n+ {subcircuit}\n.ends\n"
+        ".model sg13g2_lv_nmos_psp psp103va cjorbot='1e-3*scale_bottom' cjorsti=1e-10\n")
+    return folder
+
+
+def dummy(name, drain, area, width, fingers, extra=""):
+    return (f"{name} {drain} {drain} {drain} VSS sg13_lv_nmos ad=0.38p pd=2.38u as={area} ps=2.38u "
+            f"w={width} l=0.13u ng={fingers} {extra}")
+
+
+def test_kit_rule_odd_fingers():
+    # ng=3, w=3 um: finger 1 um, as = ad = 1 x (0.34 + 1 x 0.38), ps = pd = 2 x (1 x 2 + 0.34 + 0.38)
+    values = balance.kit_diffusions(3e-6, 3, 0.34e-6, 0.38e-6, 0.15e-6)
+    assert values == pytest.approx({"as": 0.72e-12, "ad": 0.72e-12, "ps": 5.44e-6, "pd": 5.44e-6}, rel=1e-12)
+
+
+def test_kit_rule_even_fingers():
+    # ng=2, w=2 um: finger 1 um, as = 1 x 2 x 0.34, ad = 1 x 0.38 / 2 x 2, ps = 2 x (1 x 2 + 2 x 0.34), pd = (1 + 0.38) x 2
+    values = balance.kit_diffusions(2e-6, 2, 0.34e-6, 0.38e-6, 0.15e-6)
+    assert values == pytest.approx({"as": 0.68e-12, "ad": 0.38e-12, "ps": 5.36e-6, "pd": 2.76e-6}, rel=1e-12)
+
+
+def test_kit_rule_narrow_fingers():
+    # ng=4, w=0.4 um: finger 0.1 um is raised to wmin 0.15 um
+    # as = 0.15 x (0.68 + 0.38), ad = 0.15 x 0.38 / 2 x 4, ps = 2 x (0.15 x 3 + 0.68 + 0.38), pd = (0.15 + 0.38) x 4
+    values = balance.kit_diffusions(0.4e-6, 4, 0.34e-6, 0.38e-6, 0.15e-6)
+    assert values == pytest.approx({"as": 0.159e-12, "ad": 0.114e-12, "ps": 3.02e-6, "pd": 2.12e-6}, rel=1e-12)
+
+
+def test_kit_rule_read_from_the_kit():
+    for model in balance.MODELS:
+        rule = balance.read_diffusion_rule(model)
+        assert (rule.z1, rule.z2, rule.wmin, rule.fingers) == (0.34e-6, 0.38e-6, 0.15e-6, 1.0)
+        assert rule.source.name == "sg13g2_moslv_mod.lib"
+
+
+def test_kit_rule_in_the_measurement(tmp_path):
+    folder = fake_kit(tmp_path)
+    body = pair("1f", "1f") + "\n" + dummy("X0", "DA", "0", "3u", 3) + "\n" + dummy("X1", "DB", "0", "2u", 2)
+    readings, _, rules = balance.measure(balance.read_netlist(write(tmp_path, body)), ["DA", "DB"], folder)
+    da, db = readings
+
+    # z1 0.4 um, z2 0.5 um, 1e-3 F/m2 and 1e-10 F/m from the folder's own cards
+    # X0, ng=3, w=3 um: as = ad = 1 x (0.4 + 0.5) = 0.9 um2, ps = pd = 2 x (1 x 2 + 0.4 + 0.5) = 5.8 um
+    # X1, ng=2, w=2 um: as = 1 x 0.8 = 0.8 um2, ad = 1 x 0.5 / 2 x 2 = 0.5 um2,
+    #                   ps = 2 x (1 x 2 + 0.8) = 5.6 um, pd = (1 + 0.5) x 2 = 3 um
+    assert da.junction == pytest.approx(2 * (0.9 + 0.58), rel=1e-12)
+    assert db.junction == pytest.approx(0.5 + 0.3 + 0.8 + 0.56, rel=1e-12)
+    assert (da.diffusions, db.diffusions) == (2, 2)
+    assert (da.recomputed, db.recomputed) == (["X0"], ["X1"])
+    assert [(rule.z1, rule.z2, rule.wmin) for rule in rules] == [(0.4e-6, 0.5e-6, 0.2e-6)]
+
+
+def test_written_diffusions_of_an_empty_source_are_ignored(tmp_path):
+    folder = fake_kit(tmp_path)
+    plain = dummy("X0", "DA", "0", "3u", 3)
+    large = plain.replace("ad=0.38p pd=2.38u", "ad=9p pd=30u").replace("ps=2.38u", "ps=40u")
+    readings = {}
+    for name, device in (("plain", plain), ("large", large)):
+        netlist = balance.read_netlist(write(tmp_path, pair("1f", "1f") + "\n" + device, stem=name))
+        readings[name] = balance.measure(netlist, ["DA", "DB"], folder)[0][0]
+    assert "ad=9p" in large
+    assert readings["large"].junction == readings["plain"].junction == pytest.approx(2 * (0.9 + 0.58), rel=1e-12)
+
+
+@pytest.mark.parametrize("area, recomputed", [("1e-50", True), ("2e-50", False)])
+def test_empty_source_threshold(tmp_path, area, recomputed):
+    body = pair("1f", "1f") + "\n" + dummy("X0", "DA", area, "3u", 3)
+    readings, _, _ = balance.measure(balance.read_netlist(write(tmp_path, body)), ["DA", "DB"], fake_kit(tmp_path))
+    assert readings[0].recomputed == (["X0"] if recomputed else [])
+
+
+def test_instance_overrides_the_subcircuit(tmp_path):
+    # z1 0.6 um on the instance: as = ad = 1 x (0.6 + 0.5) = 1.1 um2, ps = pd = 2 x (2 + 1.1) = 6.2 um
+    body = pair("1f", "1f") + "\n" + dummy("X0", "DA", "0", "3u", 3, "z1=0.6u")
+    readings, _, _ = balance.measure(balance.read_netlist(write(tmp_path, body)), ["DA", "DB"], fake_kit(tmp_path))
+    assert readings[0].junction == pytest.approx(2 * (1.1 + 0.62), rel=1e-12)
+
+
+@pytest.mark.parametrize("first, second", [("DA", "DB"), ("DB", "DA")])
+def test_extracted_dummies_as_the_kit_reads_them(tmp_path, capsys, first, second):
+    # The dummies of a pair as Magic writes them: the first on each drain carries the whole
+    # net's source area, the other has as=0 with ad 0.68p on one drain and 0.38p on the other.
+    # As extracted both drains sum to the same, but the kit computes both sides of each as=0
+    # dummy as 2 x 0.34 = 0.68 um2 and 2 x (2 + 0.34) = 4.68 um, so the drains differ by
+    # 0.3 um2 and 2.3 um: 0.3e-12 x 0.00097636 + 2.3e-6 x 2.5279e-11 = 0.351 fF.
+    devices = [
+        f"X0 {first} {first} {first} VSS sg13_lv_nmos ad=0.68p pd=4.68u as=3.9888p ps=38.84u w=2u l=0.3u",
+        f"X1 {first} {first} {first} VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0 ps=0 w=2u l=0.3u",
+        f"X2 {second} {second} {second} VSS sg13_lv_nmos ad=0.38p pd=2.38u as=3.9888p ps=38.84u w=2u l=0.3u",
+        f"X3 {second} {second} {second} VSS sg13_lv_nmos ad=0.68p pd=4.68u as=0 ps=0 w=2u l=0.3u",
+    ]
+    code, out, err = run(capsys, write(tmp_path, pair("1f", "1f") + "\n" + "\n".join(devices)), "--nets", "DA", "DB")
+    assert code == 1
+    assert f"pair: {first} devices with as=0, diffusions computed from w and ng as the kit does: X1" in out
+    assert f"pair: {second} devices with as=0, diffusions computed from w and ng as the kit does: X3" in out
+    assert "pair: diffusion rule: sg13_lv_nmos z1 0.34 um, z2 0.38 um, wmin 0.15 um, ng 1 unless given" in out
+    assert "pair: difference = 0.351 fF (limit 0.2 fF)" in out
+    assert f"pair: FAIL: {first} exceeds {second} by 0.351 fF" in out
+    assert err == ""
+
+
+@pytest.mark.parametrize("key", ["z1", "z2", "wmin", "ng"])
+def test_missing_kit_default_fails(tmp_path, key):
+    line = " ".join(word for word in "ng=1 z1=0.4e-6 z2=0.5e-6 wmin=0.2e-6".split() if not word.startswith(key + "="))
+    body = pair("1f", "1f") + "\n" + dummy("X0", "DA", "0", "3u", 3)
+    with pytest.raises(balance.BalanceError, match=f"sg13_lv_nmos in .*mos.lib gives no {key},"):
+        balance.measure(balance.read_netlist(write(tmp_path, body)), ["DA", "DB"], fake_kit(tmp_path, line))
+
+
+def test_missing_kit_default_fails_on_the_command_line(tmp_path, capsys, monkeypatch):
+    folder = tmp_path.joinpath(*balance.MODEL_FOLDER)
+    folder.mkdir(parents=True)
+    fake_kit(folder, "w=0.35u ng=1 z1=0.4e-6 wmin=0.2e-6")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    body = pair("1f", "1f") + "\n" + dummy("X0", "DA", "0", "3u", 3)
+    code, out, err = run(capsys, write(tmp_path, body), "--nets", "DA", "DB")
+    assert code == 2
+    assert err.startswith("pair: balance: the .subckt line of sg13_lv_nmos in ") and "gives no z2" in err
+    assert out == ""
+
+
+def test_garbled_kit_default_fails(tmp_path):
+    body = pair("1f", "1f") + "\n" + dummy("X0", "DA", "0", "3u", 3)
+    with pytest.raises(balance.BalanceError, match="z2 of sg13_lv_nmos"):
+        balance.measure(balance.read_netlist(write(tmp_path, body)), ["DA", "DB"],
+                        fake_kit(tmp_path, "ng=1 z1=0.4e-6 z2=0.5x wmin=0.2e-6"))
+
+
+def test_missing_subcircuit_fails(tmp_path):
+    folder = fake_kit(tmp_path)
+    (folder / "mos.lib").write_text(".model sg13g2_lv_nmos_psp psp103va cjorbot=1e-3 cjorsti=1e-10\n")
+    body = pair("1f", "1f") + "\n" + dummy("X0", "DA", "0", "3u", 3)
+    with pytest.raises(balance.BalanceError, match="defines no .subckt sg13_lv_nmos"):
+        balance.measure(balance.read_netlist(write(tmp_path, body)), ["DA", "DB"], folder)
+
+
+@pytest.mark.parametrize("device, message", [
+    (dummy("X0", "DA", "0", "3u", 2.5), "ng=2.5, not a whole number"),
+    (dummy("X0", "DA", "0", "3u", 0), "ng=0, not a whole number"),
+    (dummy("X0", "DA", "0", "3u", "1e999"), "ng=inf, not a whole number"),
+    (dummy("X0", "DA", "0", "3u", 3).replace(" w=3u", ""), "as=0 and no w"),
+    (dummy("X0", "DA", "0", "3u", 3).replace(" as=0", ""), "has no as"),
+])
+def test_unreadable_device_fails(tmp_path, device, message):
+    body = pair("1f", "1f") + "\n" + device
+    with pytest.raises(balance.BalanceError, match=message):
+        balance.measure(balance.read_netlist(write(tmp_path, body)), ["DA", "DB"], fake_kit(tmp_path))
+
+
+# AGAINST SIMULATION
+def simulated_difference(folder, netlist, first, second):
+    """C(first) - C(second) in fF from two AC runs, every port held by a source at 0 V."""
+    models = balance.model_folder()
+    shutil.copy(models.parent / ".spiceinit", folder / ".spiceinit")
+    cell, *ports = re.search(r"^\.subckt\s+(.*)$", netlist.read_text(), re.MULTILINE).group(1).split()
+    sources = [f"V{port} {port} 0 dc 0 ac {1 if port == first else 0}" for port in ports]
+
+    # 21 C is the cards' TRJ, where their zero-bias coefficients hold
+    deck = [f"* AC capacitance of {first} and {second}", f".include {netlist}",
+            f".lib {models / balance.CORNER_FILE} {balance.CORNER}", ".temp 21",
+            f"Xpair {' '.join(ports)} {cell}", *sources,
+            ".control", "set num_threads=1", "ac lin 1 1meg 1meg",
+            f"let first = -imag(i(V{first})) / (2 * pi * 1e6) * 1e15",
+            f"alter V{first} acmag=0", f"alter V{second} acmag=1", "ac lin 1 1meg 1meg",
+            f"let second = -imag(i(V{second})) / (2 * pi * 1e6) * 1e15",
+            "let difference = ac1.first - second", 'echo "difference = $&difference"', ".endc", ".end"]
+    (folder / "pair.cir").write_text("\n".join(deck) + "\n")
+
+    environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    result = subprocess.run(["ngspice", "-b", "pair.cir"], cwd=folder, env=environment, capture_output=True, text=True)
+    found = re.findall(r"^difference = (\S+)$", result.stdout, re.MULTILINE)
+    assert result.returncode == 0 and "rror" not in result.stdout + result.stderr and len(found) == 1, result.stdout
+    return float(found[0])
+
+
+@pytest.mark.parametrize("first, second", [("DA", "DB"), ("DB", "DA")])
+def test_difference_agrees_with_simulation(tmp_path, first, second):
+    # The case holds odd and even ng devices with as=0 and large written drains.
+    # Read as extracted, the drains would differ by 6.6 fF the other way.
+    readings, _, _ = balance.measure(balance.read_netlist(DUMMIES), [first, second])
+    checked = readings[0].total - readings[1].total
+    simulated = simulated_difference(tmp_path, DUMMIES, first, second)
+    assert abs(checked) > 0.3
+    assert checked == pytest.approx(simulated, rel=0.05)
+
+
+# SIGN-OFF FIGURES
+def test_figures_print_both_differences(tmp_path, capsys):
+    path = write(tmp_path, gates("1.5f", "1.2f") + "\nCw4 DA S 1.25f\nCw5 DB S 1f")
+    assert balance.main(["figures", "--netlist", str(path)]) == 0
+    out = capsys.readouterr().out
+    drains = float(re.search(r"^drains_ff = (\S+)$", out, re.M).group(1))
+    gates_ff = float(re.search(r"^gates_ff = (\S+)$", out, re.M).group(1))
+    assert drains == pytest.approx(0.25, abs=1e-4)
+    assert gates_ff == pytest.approx(0.3, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [("1.25f", "1f"), ("1f", "1.25f")])
+def test_figures_are_unsigned_in_either_order(tmp_path, capsys, first, second):
+    path = write(tmp_path, gates("1f", "1f") + f"\nCw4 DA S {first}\nCw5 DB S {second}")
+    assert balance.main(["figures", "--netlist", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert float(re.search(r"^drains_ff = (\S+)$", out, re.M).group(1)) == pytest.approx(0.25, abs=1e-4)
+
+
+def test_figures_fail_on_a_missing_or_garbled_netlist(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert balance.main(["figures"]) == 2
+    assert balance.main(["figures", "--netlist", str(tmp_path / "absent.spice")]) == 2
+    path = write(tmp_path, "Cw0 DA DB 1.3q")
+    assert balance.main(["figures", "--netlist", str(path)]) == 2
+    assert "drains_ff" not in capsys.readouterr().out

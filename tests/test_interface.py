@@ -26,6 +26,16 @@ def test_sign_off_list_matches_the_library():
     assert config["library"]["cells"] == [cell.name for cell in cells.PRIMITIVES]
 
 
+def test_every_listed_pair_has_its_balance_rows():
+    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    rows = {(row["cell"], row["figure"].split(".")[1], row["max"]) for row in config["spec"]
+            if row["figure"].startswith("balance_")}
+    for cell in cells.PRIMITIVES:
+        if isinstance(cell, cells.DiffPair):
+            assert (cell.name, "drains_ff", 0.2) in rows
+            assert (cell.name, "gates_ff", 0.2) in rows
+
+
 def test_every_listed_name_reads_back_to_its_cell():
     for cell in cells.PRIMITIVES:
         assert cells.from_name(cell.name) == cell

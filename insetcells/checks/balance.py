@@ -1,5 +1,6 @@
 import argparse
 import ast
+import math
 import operator
 import os
 import pathlib
@@ -9,6 +10,7 @@ from dataclasses import dataclass, field
 
 LIMIT = 0.2             # fF
 FEMTO = 1e-15
+EMPTY_AREA = 1e-50      # m2, the kit computes the diffusions at or below this source area
 
 # KIT MODEL CARD
 MODEL_FOLDER = ("ihp-sg13g2", "libs.tech", "ngspice", "models")
@@ -220,13 +222,13 @@ def model_folder():
 
 
 def read_corner(folder):
-    """Parameters and models of the typical corner, following its includes."""
+    """Parameters, models and subcircuit defaults of the typical corner, following its includes."""
     corner = folder / CORNER_FILE
     if not corner.is_file():
         raise BalanceError(f"the kit's model card {corner} is missing")
-    params, models, seen = {}, {}, set()
+    params, models, subcircuits, seen = {}, {}, {}, set()
 
-    def collect(lines, base):
+    def collect(lines, base, source):
         for _, line in lines:
             lower = line.lower()
             if lower.startswith(".include ") or lower.startswith(".inc "):
@@ -235,7 +237,12 @@ def read_corner(folder):
                     seen.add(included)
                     if not included.is_file():
                         raise BalanceError(f"the model card includes {included}, which is missing")
-                    collect(logical_lines(included.read_text(errors="replace")), included.parent)
+                    collect(logical_lines(included.read_text(errors="replace")), included.parent, included)
+            elif lower.startswith(".subckt"):
+                words = line.split()
+                if len(words) > 1:
+                    defaults = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", line)}
+                    subcircuits.setdefault(words[1].lower(), (defaults, source))
             elif lower.startswith(".param"):
                 for key, value in re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", line[len(".param"):]):
                     params[key.lower()] = value
@@ -255,8 +262,8 @@ def read_corner(folder):
         if line.lower().startswith(".endl"):
             break
         section.append((number, line))
-    collect(section, folder)
-    return params, models, corner
+    collect(section, folder, corner)
+    return params, models, subcircuits, corner
 
 
 @dataclass(frozen=True)
@@ -271,7 +278,7 @@ class Junction:
 
 def read_junction(device_model, folder=None):
     folder = pathlib.Path(folder) if folder else model_folder()
-    params, models, corner = read_corner(folder)
+    params, models, _, corner = read_corner(folder)
     name = MODELS[device_model]
     if name not in models:
         raise BalanceError(f"{name} is not defined in the {CORNER} section of {corner}")
@@ -294,6 +301,72 @@ def read_junction(device_model, folder=None):
     return Junction(name, area, perimeter, drain_area, drain_perimeter, corner)
 
 
+@dataclass(frozen=True)
+class DiffusionRule:
+    model: str
+    z1: float               # m, outer diffusion
+    z2: float               # m, inner diffusion
+    wmin: float             # m, narrowest finger counted
+    fingers: float          # default ng
+    source: pathlib.Path
+
+
+def read_diffusion_rule(device_model, folder=None):
+    folder = pathlib.Path(folder) if folder else model_folder()
+    params, _, subcircuits, corner = read_corner(folder)
+    if device_model not in subcircuits:
+        raise BalanceError(f"the {CORNER} section of {corner} defines no .subckt {device_model}, "
+                           f"so the diffusions of a device with as=0 cannot be computed")
+    defaults, source = subcircuits[device_model]
+
+    values = {}
+    for key in ("z1", "z2", "wmin", "ng"):
+        if key not in defaults:
+            raise BalanceError(f"the .subckt line of {device_model} in {source} gives no {key}, "
+                               f"so the diffusions of a device with as=0 cannot be computed")
+        try:
+            values[key] = evaluate(defaults[key], params)
+        except BalanceError as error:
+            raise BalanceError(f"{key} of {device_model} in {source}: {error}") from None
+    return DiffusionRule(device_model, values["z1"], values["z2"], values["wmin"], values["ng"], source)
+
+
+def kit_diffusions(width, fingers, z1, z2, wmin):
+    """as, ad, ps and pd that the kit's MOS subcircuit computes when as is 0."""
+    finger = max(width / fingers, wmin)
+
+    # odd and even ng, told apart with the kit's own expression
+    if math.floor(math.floor(fingers / 2 + 0.501) * 2 + 0.001) != fingers:
+        area = finger * (z1 + (fingers - 1) / 2 * z2)
+        perimeter = 2 * (finger * ((fingers - 1) / 2 + 1) + z1 + (fingers - 1) / 2 * z2)
+        return {"as": area, "ad": area, "ps": perimeter, "pd": perimeter}
+    return {
+        "as": finger * (2 * z1 + max(0, (fingers - 2) / 2) * z2),
+        "ad": finger * z2 / 2 * fingers,
+        "ps": 2 * (finger * (2 + max(fingers - 2, 0) / 2) + 2 * z1 + max(fingers - 2, 0) / 2 * z2),
+        "pd": (finger + z2) * fingers,
+    }
+
+
+def simulated_diffusions(device, rule):
+    """The four diffusions of a device as the kit's subcircuit passes them to PSP."""
+    if "as" not in device.params:
+        raise BalanceError(f"{device.name} (line {device.line}) has no as, "
+                           f"so it is not known whether the kit computes its diffusions")
+    if device.params["as"] > EMPTY_AREA:
+        return {key: device.params[key] for key in ("as", "ad", "ps", "pd") if key in device.params}, False
+
+    # Instance values of z1, z2, wmin and ng override the .subckt line, as in any subcircuit call
+    if "w" not in device.params:
+        raise BalanceError(f"{device.name} (line {device.line}) has as=0 and no w")
+    fingers = device.params.get("ng", rule.fingers)
+    if not math.isfinite(fingers) or fingers < 1 or fingers != int(fingers):
+        raise BalanceError(f"{device.name} (line {device.line}) has ng={fingers:g}, not a whole number of fingers")
+    return kit_diffusions(device.params["w"], fingers,
+                          device.params.get("z1", rule.z1), device.params.get("z2", rule.z2),
+                          device.params.get("wmin", rule.wmin)), True
+
+
 # MEASUREMENT
 @dataclass
 class Reading:
@@ -302,6 +375,7 @@ class Reading:
     junction: float         # fF
     capacitors: int
     diffusions: int
+    recomputed: list = field(default_factory=list)     # names of devices written with as=0
 
     @property
     def total(self):
@@ -313,7 +387,7 @@ def measure(netlist, nets, folder=None):
         if net.lower() not in netlist.nets:
             raise BalanceError(f"net {net} is not in {netlist.path}")
 
-    junctions = {}
+    junctions, rules = {}, {}
     readings = []
     for net in nets:
         key = net.lower()
@@ -327,15 +401,24 @@ def measure(netlist, nets, folder=None):
             if key in nodes:
                 raise BalanceError(f"{name} (line {number}) on net {net} is a {model}, whose capacitance this check cannot add")
 
-        # Diffusions are taken as extracted. Note that the kit's subcircuit ignores the
-        # extracted AD and PD of a device written with as=0 and computes all four from w.
-        junction, diffusions = 0.0, 0
+        # The kit's subcircuit drops the extracted as, ad, ps and pd of a device
+        # written with as=0 (Magic does so on many dummies) and computes all four
+        # from w and ng. Simulation sees those, so the check takes them too.
+        junction, diffusions, recomputed = 0.0, 0, []
         for device in netlist.devices:
             drain, _, source, _ = device.nodes
+            if key not in (drain, source):
+                continue
+            if "as" in device.params and device.params["as"] <= EMPTY_AREA and device.model not in rules:
+                rules[device.model] = read_diffusion_rule(device.model, folder)
+            values, computed = simulated_diffusions(device, rules.get(device.model))
+            if computed:
+                recomputed.append(device.name)
+
             for node, area_key, perimeter_key in ((drain, "ad", "pd"), (source, "as", "ps")):
                 if node != key:
                     continue
-                missing = [name for name in (area_key, perimeter_key) if name not in device.params]
+                missing = [name for name in (area_key, perimeter_key) if name not in values]
                 if missing:
                     raise BalanceError(f"{device.name} (line {device.line}) on net {net} has no {' or '.join(missing)}")
                 if device.model not in junctions:
@@ -343,16 +426,16 @@ def measure(netlist, nets, folder=None):
                 card = junctions[device.model]
                 area, perimeter = (card.drain_area, card.drain_perimeter) if area_key == "ad" else (card.area, card.perimeter)
                 multiplier = device.params.get("m", 1.0)
-                junction += multiplier * (area * device.params[area_key] + perimeter * device.params[perimeter_key])
+                junction += multiplier * (area * values[area_key] + perimeter * values[perimeter_key])
                 diffusions += 1
 
         farads = sum(capacitor.farads for capacitor in wiring)
-        readings.append(Reading(net, farads / FEMTO, junction / FEMTO, len(wiring), diffusions))
-    return readings, list(junctions.values())
+        readings.append(Reading(net, farads / FEMTO, junction / FEMTO, len(wiring), diffusions, recomputed))
+    return readings, list(junctions.values()), list(rules.values())
 
 
 # REPORT
-def report(name, readings, junctions, limit=LIMIT, out=None):
+def report(name, readings, junctions, rules=(), limit=LIMIT, out=None):
     out = out or sys.stdout
 
     def say(text):
@@ -366,6 +449,13 @@ def report(name, readings, junctions, limit=LIMIT, out=None):
             f"STI edge {card.perimeter:.5g} F/m, at zero bias and TRJ, from {card.source}")
     if not junctions:
         say("junction coefficients: no device diffusion on these nets")
+    else:
+        for reading in readings:
+            names = " ".join(reading.recomputed) or "none"
+            say(f"{reading.net} devices with as=0, diffusions computed from w and ng as the kit does: {names}")
+    for rule in rules:
+        say(f"diffusion rule: {rule.model} z1 {rule.z1 / 1e-6:g} um, z2 {rule.z2 / 1e-6:g} um, "
+            f"wmin {rule.wmin / 1e-6:g} um, ng {rule.fingers:g} unless given, from {rule.source}")
 
     first, second = readings
     difference = abs(first.total - second.total)
@@ -378,7 +468,34 @@ def report(name, readings, junctions, limit=LIMIT, out=None):
     return 0
 
 
+def figures(argv=None):
+    """Sign-off bench of a matched pair: the drain and gate differences as figures."""
+    parser = argparse.ArgumentParser(
+        prog="python3 -m insetcells.checks.balance figures",
+        description="Print drains_ff and gates_ff of the extracted pair in $SIGNOFF_NETLIST.")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    arguments = parser.parse_args(argv)
+    if not arguments.netlist:
+        print("balance: no netlist given and SIGNOFF_NETLIST is not set", file=sys.stderr)
+        return 2
+    try:
+        netlist = read_netlist(arguments.netlist)
+        found = {}
+        for figure, nets in (("drains_ff", ("DA", "DB")), ("gates_ff", ("GA", "GB"))):
+            readings, _, _ = measure(netlist, nets)
+            found[figure] = abs(readings[0].total - readings[1].total)
+    except BalanceError as error:
+        print(f"balance: {error}", file=sys.stderr)
+        return 2
+    for figure, value in found.items():
+        print(f"{figure} = {value:.5f}")
+    return 0
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["figures"]:
+        return figures(argv[1:])
     parser = argparse.ArgumentParser(
         prog="python3 -m insetcells.checks.balance",
         description="Extracted capacitance balance of the two drains of a matched pair.")
@@ -397,11 +514,11 @@ def main(argv=None):
         print(f"{pathlib.Path(arguments.netlist).stem}: balance: {error}", file=sys.stderr)
         return 2
     try:
-        readings, junctions = measure(netlist, arguments.nets)
+        readings, junctions, rules = measure(netlist, arguments.nets)
     except BalanceError as error:
         print(f"{netlist.name}: balance: {error}", file=sys.stderr)
         return 2
-    return report(netlist.name, readings, junctions, arguments.limit)
+    return report(netlist.name, readings, junctions, rules, arguments.limit)
 
 
 if __name__ == "__main__":
