@@ -6,12 +6,12 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 CONFIGS := signoff/primitives.toml
 
-.PHONY: build views checks signoff test clean
+.PHONY: build views checks signoff cace datasheets test clean
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet -e '.[test]'
+	$(PYTHON) -m pip install --quiet -e '.[test,cace]'
 	touch $(PYTHON)
 
 build: $(PYTHON)
@@ -27,12 +27,21 @@ views: build
 checks: build
 	$(PYTHON) -m insetcells.checks.layout build/gds/*.gds
 
+# CACE datasheets at the typical corner, for CI
+cace: build
+	$(PYTHON) -m insetcells.datasheet --corners typical --out build/datasheets
+
+# CACE datasheets at every sign-off corner, committed under doc/datasheets
+datasheets: build
+	$(PYTHON) -m insetcells.datasheet --corners all --out doc/datasheets
+
 signoff: build
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) checks
+	$(MAKE) cace
 	$(MAKE) signoff
 
 clean:

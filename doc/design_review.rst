@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of the first release was reviewed before any design work by reviewers who had only the specification and the architecture. Each finding below came with a failing case, and the architecture was fixed before design started. A second reading of the architecture and the specification added the cases S1 to S4. They were found by reasoning, nothing was simulated for them, and each belongs to a block that is not built yet. The changes D1 and D2 were made while the primitives were drawn.
+The architecture of the first release was reviewed before any design work by reviewers who had only the specification and the architecture. Each finding below came with a failing case, and the architecture was fixed before design started. A second reading of the architecture and the specification added the cases S1 to S4. They were found by reasoning, nothing was simulated for them, and each belongs to a block that is not built yet. The changes D1 to D4 were made while the primitives were drawn.
 
 Severity is *serious* where the case breaks a binding row or the function, and *minor* where it costs margin, time or a stretch row. A test or run marked *later* belongs to a block that is not built yet. Its row stays in signoff/pending until the run exists.
 
@@ -23,7 +23,7 @@ Serious findings
    * - R2
      - Bank of plain 2.5 fF units at a CD of 182 fF. One code moves the gain by 1.3 %, and the carry from 63 to 64 can step by 2.2 %.
      - Step near the operating code at most 0.45 % of CD (fractional unit, series units or a coupling MIM), bit k built from 2^k identical slices, worst error over nine corners computed from extracted parasitics.
-     - Later: sizing test of the worst gain error, capbank extraction test of every carry, ``gain`` bench.
+     - The capbank rows of the primitives' sign-off read the removal of every code on the extracted netlist at nine corners and hold every carry step to 1.5 LSB and every step to at least 0.5 LSB, on a plain, a fractional and a coupled 7-bit bank. Later: sizing test of the worst gain error, ``gain`` bench.
    * - R3
      - Amplification time at SS with a gain of 4.0. The probe devices need about 3.7 ns once the wcs load, the CLKA buffer and the P2 turn-off tail are counted.
      - Size for I3 S of at least 367 µA/V at SS with the 220 fF load, and predict the time with the buffer and the tail.
@@ -43,7 +43,7 @@ Serious findings
    * - R7
      - A single ABBA row puts both outer strips and both dummies on the drain of A, about 5 fF more on D+ and 2.7 mV of systematic offset.
      - Cross-coupled quad in two rows, each drain with one outer strip and one dummy in each row, drain tracks swapped in height between the rows.
-     - The balance measurement on every extracted matched pair in ``make checks``. The quad's drains agree within 0.02 fF (see the primitives note). Later: offset_systematic row.
+     - The balance rows of the primitives' sign-off on every listed pair, read as the kit simulates the extracted netlist. Three pairs miss by 0.21 to 0.36 fF through Magic's dummy diffusions (D4) and stand in signoff/pending. Later: offset_systematic row.
    * - R8
      - One Verilog-A parameter set for nine corners misses the time by more than 10 % at SS and FF, and a model fitted to the extracted runs agrees by construction.
      - Per-corner parameters from the sizing code, compared at points not used to set them.
@@ -87,7 +87,7 @@ Minor findings
    * - M2
      - A capbank without a ring fails the layout check, and a MIM inside PWell block extracts as cap_rfcmim.
      - Ring the switch row, keep PWell block out, show cap_cmim in LVS.
-     - Later: capbank sign-off.
+     - The sign-off of every listed capbank: the switches sit inside one p+ ring, no PWell block is drawn, LVS finds cap_cmim devices, and the layout check passes.
    * - M3
      - The offset budget left out length mismatch, factuo and the P2 cut-off, about 2.5 mV in all at the probe sizes.
      - The wider devices of R3 bring it to about 2.1 mV. Only a longer L reduces the length term.
@@ -98,8 +98,8 @@ Minor findings
      - Later: ``energy`` bench.
    * - M5
      - Units with a Metal5 island each put the two banks at about 2600 µm².
-     - Units of one bit share their plate.
-     - Later: area row.
+     - Units of one bit share their plate where the bank is built with ``shield=0``. Such a bank misses its step rows (D3), so the generator also draws a plate for every unit inside a VSS grid (``shield=1``), which costs area.
+     - The 7-bit plain bank takes 1368 µm² with shared plates and 2171 µm² shielded, and the shielded fractional bank 1281 µm² (sign-off areas). Later: area row.
    * - M6
      - The DLL at the SS lock point sits near the VCTRL rail, and a line without a current floor stops at the slowest setting.
      - Replica bias keeps VCTRL off the rails, wide-swing pump, current floor.
@@ -115,4 +115,12 @@ Minor findings
    * - D2
      - Both rows of the matched pair drawn gates up put a GA track beside the other row's source track, while the outer GB track faced the ring. GA carried 0.25 to 0.85 fF more than GB on the first five pairs, extracted at commit 5cc3e92. On the amplifier's floating inputs (500 fF of coarse DAC) 0.25 fF and a 0.5 V step of the common source give about 0.25 mV, half the offset_systematic row.
      - The lower row is drawn mirrored, strips facing strips, so each gate has one track beside its own Activ and one at the ring, and the source tracks of the two rows face each other.
-     - The balance of GA against GB, with the drains' 0.2 fF limit, on every listed pair in ``make checks``.
+     - The balance rows of GA against GB, with the drains' 0.2 fF limit, on every listed pair.
+   * - D3
+     - A bank whose bits share their plates. A unit's bottom-plate parasitic follows its share of the plate's edge, 0.67 fF to VSS for bit 0 against 0.26 fF for bit 6, and a floating unit removes Cu² / (Cu + Cp). Bits then remove different amounts per unit, and the carries to codes 64 and 112 step by -0.6 and 2.1 LSB at tt_27. Wider gaps between the plates of two bits and dummies farther out did not close it.
+     - A plate for every unit inside a VSS Metal5 grid, so every unit has the same parasitic whatever its neighbours' codes. The grounded MIM of a fractional slice is sized as (fraction - 1) (Cu + Cp) from a fit of the shielded slice's parasitic. The shared bank stays in the library for its area, with its step rows out of reach.
+     - The capbank rows on the plain, fractional and coupled shielded banks at nine corners, the shared bank's rows with three recorded attempts, and the fraction test of the generator.
+   * - D4
+     - The balance measurement summed the diffusions as Magic writes them. The kit recomputes a device written with as=0 from its width and ignores the written ad and pd. Magic puts one drain's end strip on such a dummy and the other drain's on the dummy that carries the net's area, so on three listed pairs the drains differ by 0.21 to 0.36 fF in every simulation while the written values agree within 0.01 fF.
+     - The measurement follows the kit's rule and runs as own rows of the primitives' sign-off, so an unmet pair stands in signoff/pending. The layout is not changed yet. The residue amplifier must draw its pairs so that both drains get the same kind of dummy strip, or count the difference.
+     - Balance tests against the kit's formulas and an ngspice AC run on the same netlist, and the balance rows of every listed pair.

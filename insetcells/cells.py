@@ -96,6 +96,13 @@ PRIMITIVES = [
     CapBank(bits=1, unit=1.145, switch=1.0),
     CapBank(bits=5, unit=2.0, fraction=2, switch=0.35, coupling=40.0, shield=1),
     CapBank(bits=7, unit=2.0, shield=1),
+
+    # banks at sizes that once failed DRC: a row offset on a half grid step, and fractional
+    # plates beside the VSS grid
+    CapBank(switch=0.575),
+    CapBank(unit=1.155),
+    CapBank(fraction=4, switch=0.68, shield=1),
+    CapBank(fraction=4, unit=1.365, shield=1),
 ]
 
 

@@ -23,7 +23,7 @@ MACRO capbank_b1_u1p145_f1_s1_c0
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT -1.640 1.170 -1.440 1.910 ;
+        RECT -1.640 1.165 -1.440 1.905 ;
     END
   END SW0
   PIN VSS
@@ -31,34 +31,34 @@ MACRO capbank_b1_u1p145_f1_s1_c0
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT -0.820 -1.185 -0.560 -0.925 ;
+        RECT -0.820 -1.190 -0.560 -0.930 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT -0.560 -1.185 5.050 -0.925 ;
-      RECT 5.050 -1.185 5.310 2.465 ;
-      RECT -0.820 -0.925 -0.560 2.465 ;
-      RECT -0.560 -0.405 0.210 -0.125 ;
-      RECT 0.210 -0.405 0.420 1.045 ;
-      RECT 0.420 -0.405 5.050 -0.125 ;
-      RECT 0.695 0.055 0.955 1.055 ;
-      RECT 0.440 1.235 0.700 1.685 ;
-      RECT 2.090 2.185 2.390 6.160 ;
-      RECT -0.560 2.205 2.090 2.465 ;
-      RECT 2.390 2.205 5.050 2.465 ;
+      RECT -0.560 -1.190 5.050 -0.930 ;
+      RECT 5.050 -1.190 5.310 2.460 ;
+      RECT -0.820 -0.930 -0.560 2.460 ;
+      RECT -0.560 -0.410 0.210 -0.130 ;
+      RECT 0.210 -0.410 0.420 1.040 ;
+      RECT 0.420 -0.410 5.050 -0.130 ;
+      RECT 0.695 0.050 0.955 1.050 ;
+      RECT 0.440 1.230 0.700 1.680 ;
+      RECT 2.090 2.180 2.390 6.160 ;
+      RECT -0.560 2.200 2.090 2.460 ;
+      RECT 2.390 2.200 5.050 2.460 ;
     LAYER Metal2 ;
-      RECT 3.560 -0.365 4.280 -0.165 ;
-      RECT 0.635 0.385 1.015 0.765 ;
-      RECT -1.685 1.440 0.715 1.640 ;
+      RECT 3.560 -0.370 4.280 -0.170 ;
+      RECT 0.635 0.380 1.015 0.760 ;
+      RECT -1.685 1.435 0.715 1.635 ;
       RECT 2.050 5.825 2.430 6.205 ;
     LAYER Metal3 ;
-      RECT 3.560 -0.365 4.280 -0.165 ;
-      RECT 0.635 0.385 1.015 0.765 ;
+      RECT 3.560 -0.370 4.280 -0.170 ;
+      RECT 0.635 0.380 1.015 0.760 ;
       RECT 2.050 5.825 2.430 6.205 ;
     LAYER Metal4 ;
-      RECT 3.560 -0.365 4.280 -0.165 ;
-      RECT 0.635 0.385 1.015 0.765 ;
+      RECT 3.560 -0.370 4.280 -0.170 ;
+      RECT 0.635 0.380 1.015 0.760 ;
       RECT 2.050 5.825 2.430 6.205 ;
     LAYER Metal5 ;
       RECT -4.585 -4.885 -2.240 6.325 ;

@@ -147,7 +147,7 @@ MACRO capbank_b5_u2_f2_s0p35_c40_sh
       RECT 9.280 14.205 9.580 46.515 ;
     LAYER Metal2 ;
       RECT 2.580 0.385 3.300 0.585 ;
-      RECT 14.920 0.385 15.640 0.585 ;
+      RECT 10.340 0.385 11.060 0.585 ;
       RECT 1.065 0.810 1.445 1.190 ;
       RECT 4.945 0.810 5.325 1.190 ;
       RECT 8.825 0.810 9.205 1.190 ;
@@ -181,7 +181,7 @@ MACRO capbank_b5_u2_f2_s0p35_c40_sh
       RECT 9.240 46.180 9.620 46.560 ;
     LAYER Metal3 ;
       RECT 2.580 0.385 3.300 0.585 ;
-      RECT 14.920 0.385 15.640 0.585 ;
+      RECT 10.340 0.385 11.060 0.585 ;
       RECT 1.065 0.810 1.445 1.190 ;
       RECT 4.945 0.810 5.325 1.190 ;
       RECT 8.825 0.810 9.205 1.190 ;
@@ -208,7 +208,7 @@ MACRO capbank_b5_u2_f2_s0p35_c40_sh
       RECT 9.240 46.180 9.620 46.560 ;
     LAYER Metal4 ;
       RECT 2.580 0.385 3.300 0.585 ;
-      RECT 14.920 0.385 15.640 0.585 ;
+      RECT 10.340 0.385 11.060 0.585 ;
       RECT 1.065 0.810 1.445 1.190 ;
       RECT 4.945 0.810 5.325 1.190 ;
       RECT 8.825 0.810 9.205 1.190 ;
@@ -234,18 +234,17 @@ MACRO capbank_b5_u2_f2_s0p35_c40_sh
       RECT 12.705 12.450 13.085 12.830 ;
       RECT 9.240 46.180 9.620 46.560 ;
     LAYER Metal5 ;
-      RECT -1.040 -6.725 61.500 -6.680 ;
+      RECT 15.180 -6.725 19.260 -6.525 ;
       RECT -6.380 -6.680 -3.180 46.680 ;
-      RECT -2.570 -6.680 63.030 -6.525 ;
+      RECT -2.570 -6.680 13.630 -3.180 ;
+      RECT 20.830 -6.680 63.030 -3.180 ;
       RECT 63.640 -6.680 66.840 46.680 ;
-      RECT -2.570 -6.525 15.380 -3.180 ;
-      RECT 19.060 -6.525 63.030 -3.180 ;
+      RECT 15.180 -6.525 15.380 -1.040 ;
+      RECT 19.060 -6.525 19.260 2.840 ;
       RECT 15.620 -6.285 18.820 2.600 ;
       RECT -6.680 -3.700 -6.380 43.700 ;
       RECT 66.840 -3.700 67.140 43.700 ;
-      RECT -1.040 -3.180 15.380 -0.840 ;
-      RECT 19.060 -3.180 61.500 -1.200 ;
-      RECT 19.060 -1.200 19.260 2.840 ;
+      RECT -1.040 -1.040 15.380 -0.840 ;
       RECT -1.040 -0.840 -0.840 2.840 ;
       RECT 2.840 -0.840 3.040 2.840 ;
       RECT 6.720 -0.840 6.920 2.840 ;

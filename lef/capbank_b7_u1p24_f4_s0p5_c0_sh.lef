@@ -206,8 +206,8 @@ MACRO capbank_b7_u1p24_f4_s0p5_c0_sh
       RECT 16.070 12.030 16.370 16.765 ;
     LAYER Metal2 ;
       RECT 1.820 -0.070 2.540 0.130 ;
+      RECT 20.540 -0.070 21.260 0.130 ;
       RECT 22.100 -0.070 22.820 0.130 ;
-      RECT 29.900 -0.070 30.620 0.130 ;
       RECT 0.685 0.430 1.065 0.810 ;
       RECT 3.805 0.430 4.185 0.810 ;
       RECT 6.925 0.430 7.305 0.810 ;
@@ -259,8 +259,8 @@ MACRO capbank_b7_u1p24_f4_s0p5_c0_sh
       RECT 16.030 16.430 16.410 16.810 ;
     LAYER Metal3 ;
       RECT 1.820 -0.070 2.540 0.130 ;
+      RECT 20.540 -0.070 21.260 0.130 ;
       RECT 22.100 -0.070 22.820 0.130 ;
-      RECT 29.900 -0.070 30.620 0.130 ;
       RECT 0.685 0.430 1.065 0.810 ;
       RECT 3.805 0.430 4.185 0.810 ;
       RECT 6.925 0.430 7.305 0.810 ;
@@ -304,8 +304,8 @@ MACRO capbank_b7_u1p24_f4_s0p5_c0_sh
       RECT 16.030 16.430 16.410 16.810 ;
     LAYER Metal4 ;
       RECT 1.820 -0.070 2.540 0.130 ;
+      RECT 20.540 -0.070 21.260 0.130 ;
       RECT 22.100 -0.070 22.820 0.130 ;
-      RECT 29.900 -0.070 30.620 0.130 ;
       RECT 0.685 0.430 1.065 0.810 ;
       RECT 3.805 0.430 4.185 0.810 ;
       RECT 6.925 0.430 7.305 0.810 ;
@@ -348,20 +348,20 @@ MACRO capbank_b7_u1p24_f4_s0p5_c0_sh
       RECT 22.525 10.200 22.905 10.580 ;
       RECT 16.030 16.430 16.410 16.810 ;
     LAYER Metal5 ;
-      RECT -1.040 -11.045 33.480 -10.845 ;
-      RECT -1.040 -10.845 24.120 -5.920 ;
+      RECT 23.920 -11.045 33.480 -10.845 ;
+      RECT 23.920 -10.845 24.120 -1.040 ;
       RECT 27.040 -10.845 27.240 2.080 ;
       RECT 30.160 -10.845 30.360 2.080 ;
       RECT 33.280 -10.845 33.480 2.080 ;
       RECT 24.360 -10.605 26.800 1.840 ;
       RECT 27.480 -10.605 29.920 1.840 ;
       RECT 30.600 -10.605 33.040 1.840 ;
-      RECT -5.620 -5.920 24.120 -3.180 ;
-      RECT 35.620 -5.920 38.060 -3.075 ;
-      RECT -5.620 -3.180 -3.180 -3.075 ;
-      RECT -1.040 -3.180 24.120 -0.840 ;
-      RECT -5.920 -3.075 -3.180 14.085 ;
-      RECT 35.620 -3.075 38.360 14.085 ;
+      RECT -5.620 -5.920 -3.180 16.930 ;
+      RECT -3.180 -5.920 21.120 -3.180 ;
+      RECT 35.620 -5.920 38.060 16.930 ;
+      RECT -5.920 -3.075 -5.620 14.085 ;
+      RECT 38.060 -3.075 38.360 14.085 ;
+      RECT -1.040 -1.040 24.120 -0.840 ;
       RECT -1.040 -0.840 -0.840 2.080 ;
       RECT 2.080 -0.840 2.280 2.080 ;
       RECT 5.200 -0.840 5.400 2.080 ;
@@ -432,9 +432,7 @@ MACRO capbank_b7_u1p24_f4_s0p5_c0_sh
       RECT 18.120 9.170 20.560 11.610 ;
       RECT 21.240 9.170 23.680 11.610 ;
       RECT -1.040 11.850 33.480 12.050 ;
-      RECT -5.620 14.085 -3.180 14.190 ;
-      RECT 35.620 14.085 38.060 14.190 ;
-      RECT -5.620 14.190 38.060 16.930 ;
+      RECT -3.180 14.190 35.620 16.930 ;
     LAYER TopMetal1 ;
       RECT -6.340 -10.105 38.780 -2.680 ;
       RECT -6.340 -2.680 -2.680 13.690 ;

@@ -178,6 +178,9 @@ def plan(bank):
     u, w = bank.unit, bank.switch
     sites, rows = [], []
     groups = _rows(bank)
+    # The Activ sits this far above its unit, rounded down once, so rows keep their M1.b
+    # clearance however the half-grid of (unit - switch) / 2 falls.
+    offset = tech.snap((u - w) / 2 - tech.GRID / 4)
     y = 0.0
     previous = None
     for index, row in enumerate(groups):
@@ -187,9 +190,9 @@ def plan(bank):
             gap = SHIELD_GAP if bank.shield else SAME_GAP if row[0][0] == net else BIT_GAP
             block_top = activ + w + FIRST_TRACK + (len(tracks) - 1) * mosrow.TRACK_PITCH + mosrow.LANDING
             # next rail at least M1.b above the highest gate pad
-            lowest = block_top + tech.M1_B - RAIL[0] - (u - w) / 2
-            y = tech.snap(max(mim_bottom + u + gap, lowest))
-        activ = tech.snap(y + (u - w) / 2)
+            lowest = block_top + tech.M1_B - RAIL[0] - offset
+            y = tech.snap_up(max(mim_bottom + u + gap, lowest))
+        activ = tech.snap(y + offset)
         x = 0.0
         last = None
         for net, gate, count in row:
@@ -361,11 +364,22 @@ def build(bank):
     if bank.shield:
         spread = list(layout.plates.values())
         spread += [_grow((s.x, s.y, s.x + u, s.y + u), tech.MIM_C) for s in layout.sites if s.net == "SPARE"]
-        grid = _box_region(_grow(_bbox(spread), PLATE_GAP + SHIELD))
+        reach = PLATE_GAP + SHIELD
+        outline = _grow(_bbox(spread), reach)
+        grid = _box_region((outline[0], -tech.MIM_C - reach, outline[2], outline[3]))
+
+        # Below the lowest row the grid only rings the fractional plates' reach. A solid block
+        # there would be wider than 5 um beside a plate more than 10 um long (M5.f).
+        for box in grounded_plates(bank, layout):
+            grid += _box_region(_grow(box, reach))
+        grid.merge()
         for box in layout.plates.values():
             wide = min(box[2] - box[0], box[3] - box[1]) > WIDE_PLATE
             grid -= _box_region(_grow(box, WIDE_GAP if wide else PLATE_GAP))
-        canvas.polygon(tech.METAL5, grid)
+
+        # Opening the grid drops slivers under M5.a that the wider gaps leave between plates
+        half = int(round(SHIELD / 2 / tech.DBU)) - 1
+        canvas.polygon(tech.METAL5, grid.sized(-half).sized(half))
     if layout.coupling:
         x1, y1, x2, y2 = layout.plates["TOP"]
         canvas.pin(4, "TOP", x1, y1, x2, y1 + tech.MIM_C)
@@ -438,7 +452,10 @@ def build(bank):
         for mim_y, activ, gates in layout.rows:
             row = sorted((s for s in layout.sites if abs(s.y - mim_y) < 1e-6), key=lambda s: s.x)
             edges = [_plate_of(layout, s, u) for s in row]
-            for left, right in {(0, 1), (len(row) - 2, len(row) - 1)}:
+            # Fractional plates keep the wide gap, so no grid line runs between two of them
+            gaps = [(index, index + 1) for index in range(len(row) - 1)
+                    if not row[index].grounded and not row[index + 1].grounded]
+            for left, right in {gaps[0], gaps[-1]}:
                 middle = (edges[left][2] + edges[right][0]) / 2
                 stack(canvas, tech.snap(middle - tech.GRID / 4), tech.snap(activ + (RAIL[0] + RAIL[1]) / 2), flat=True)
 

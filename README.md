@@ -1,8 +1,8 @@
 # insetcells
 
-insetcells is a Python library that draws layout primitives for IHP SG13G2 (sg13_lv_nmos, sg13_lv_pmos, cap_cmim) with klayout.db. It is meant to build the fully dynamic blocks of a pipelined SAR ADC, the residue amplifier and the DLL that times it, from these primitives. Every cell comes out of code: the layout, the xschem schematic and symbol and the SPICE netlist that xschem writes are generated from one parameter set, and each cell is signed off on its extracted netlist.
+insetcells is a Python library that draws layout primitives for IHP SG13G2 (sg13_lv_nmos, sg13_lv_pmos, cap_cmim) with klayout.db. It is meant to build the fully dynamic blocks of a pipelined SAR ADC, the residue amplifier and the DLL that times it, from these primitives. Every cell comes out of code: the layout, the xschem schematic and symbol, the SPICE netlist that xschem writes and the LEF view are generated from one parameter set, and each cell is signed off on its extracted netlist.
 
-Today the matched differential pair and the guard ring are built. The 35 cells in `signoff/primitives.toml` (23 pairs and 12 ringed transistors) pass DRC, LVS and extraction in sign-off. The current-starved inverter, the cap_cmim bank, the primitive benches, the residue amplifier and the DLL are not built yet. `signoff/pending` lists every item that is still open.
+Today the primitives are built: the matched differential pair, the guard ring, the current-starved inverter, the cap_cmim unit and the switched capacitor bank. The 57 cells in `signoff/primitives.toml` pass DRC, LVS, extraction and the LEF check in sign-off, and the benches of the pair, the inverter and the bank run on their extracted netlists at the nine corners. CACE datasheets of the primitives are in `doc/datasheets/`. The residue amplifier and the DLL are not built yet. `signoff/pending` lists every item that is still open, including three matched pairs whose extracted drains differ by more than 0.2 fF and the bank whose bits share their plates, whose carry steps miss their rows.
 
 ## Commands
 
@@ -11,43 +11,57 @@ Two commands do all the set-up. Each creates the Python environment in `.venv` w
 | command | what it does |
 | --- | --- |
 | `make signoff` | builds every layout and netlist from source under `build/` and runs every sign-off configuration in `signoff/` |
-| `make test` | runs the pytest suites, the project's own layout and matching checks, and then `make signoff` |
+| `make test` | runs the pytest suites, the layout check, the CACE datasheets at the typical corner (`make cace`) and then `make signoff` |
 
-`make views` refreshes the committed hand-over views in `xschem/` from a fresh build, and `make checks` runs the layout check on every built GDS and the capacitance balance of the drains and of the gates on every extracted matched pair.
+Other targets:
+
+| command | what it does |
+| --- | --- |
+| `make views` | refreshes the committed hand-over views in `xschem/` and `lef/` from a fresh build |
+| `make checks` | runs the layout check on every built GDS |
+| `make cace` | runs the CACE datasheets of the primitives at the typical corner on the extracted netlists and writes them to `build/datasheets/` |
+| `make datasheets` | the same at every sign-off corner, written to `doc/datasheets/` with the command and date of the run |
 
 The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
 - xschem, Magic, Netgen, KLayout and ngspice, and the IHP SG13G2 kit under `$PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2`.
-- Python 3.11 with venv. The Python packages (klayout, numpy, scipy, pytest) come from PyPI into `.venv`.
+- Python 3.11 with venv. The Python packages (klayout, numpy, scipy, pytest and CACE 2.13.0 with its PyYAML) come from PyPI into `.venv`.
 
 ## Drawing your own sizes
 
-A cell's name holds all of its parameters, so any size within the generators' bounds can be built by name or from its parameters. Each command below writes `gds/NAME.gds`, `xschem/NAME.sch`, `xschem/NAME.sym` and `netlist/NAME.spice` under the folder given with `--out`. Run it with the Python of `.venv` (or of an environment where `pip install .` was run), and with `PDK_ROOT` set, because xschem writes the netlist from the kit's symbols.
+A cell's name holds all of its parameters, so any size within the generators' bounds can be built by name or from its parameters. Each command below writes `gds/NAME.gds`, `xschem/NAME.sch`, `xschem/NAME.sym`, `netlist/NAME.spice` and `lef/NAME.lef` under the folder given with `--out`. Run it with the Python of `.venv` (or of an environment where `pip install .` was run), and with `PDK_ROOT` set, because xschem writes the netlist from the kit's symbols.
 
 ```
 python -m insetcells.build --out mine diffpair_n_w4_l0p5_f5_d1
 python -m insetcells.build --out mine diffpair kind=nmos w=4 l=0.5 fingers=5 dummies=1
+python -m insetcells.build --out mine csinv wn=0.5 wp=1 wsn=1 wsp=2
+python -m insetcells.build --out mine capbank bits=6 fraction=2 coupling=10 shield=1
+python -m insetcells.build --out mine mimcap w=11.5 l=11.5
 python -m insetcells.build --out mine guardring kind=p inner_width=12 inner_height=8 width=0.5
 ```
 
 The same from Python:
 
 ```python
-from insetcells import DiffPair, write_views
+from insetcells import CapBank, DiffPair, write_views
 
 views = write_views(DiffPair("nmos", w=4.0, l=0.5, fingers=5), "mine")
+views = write_views(CapBank(bits=6, fraction=2, coupling=10.0, shield=1), "mine")
 ```
 
 | primitive | name | parameters and bounds |
 | --- | --- | --- |
 | matched pair | `diffpair_{n,p}_wW_lL_fF_dD` | finger width w 0.3 to 10 µm, gate length l 0.13 to 10 µm, fingers per side and row f odd from 1 to 15, dummies at each row end d from 1 to 4 |
+| current-starved inverter | `csinv_nWxL_pWxL_snWxL_spWxL` | w 0.3 to 10 µm and l 0.13 to 10 µm for each of the inverter NMOS and PMOS and the starving NMOS and PMOS, one finger each |
+| cap_cmim unit | `mimcap_wW_lL` | w and l from 1.14 to 75 µm, at least 1.3 µm² (MIM.a, MIM.f, MIM.g) |
+| capacitor bank | `capbank_bB_uU_fF_sS_cC` and `_sh` | bits B 1 to 7, unit side U 1.145 to 2 µm, fraction F 1, 2 or 4 (the low bits float a half or a quarter of a unit), switch width S 0.35 to 1 µm, coupling MIM side C 0 (none) or 1.145 to 40 µm, `_sh` for a plate of its own under every unit inside a VSS grid |
 | guard ring | `guardring_{p,n}_WxH_wR` | inner box W x H of at least 1 µm, ring width R 0.3 to 1.5 µm |
 | ringed transistor | `ringmos_{p,n}_WxH_wR` | a guard ring around a 1 µm / 0.13 µm two-finger transistor, inner box up to 30 µm |
 
 Lengths are in µm on the 5 nm grid, and `p` stands for the decimal point (`l0p13` is 0.13 µm). A value off the grid or out of bounds is refused with an error, never rounded. A bare guard ring is drawn into a layout of your own with `GuardRing("p", 12.0, 8.0, 0.5).draw(canvas, x, y)`, where `canvas` is an `insetcells.draw.Canvas`. Its inner edge is the box that you pass, so keep your devices at least 0.4 µm inside it, as our cells do.
 
-A project of your own checks such a cell with a configuration like the one below, run from the folder above `mine` as `signoff run signoff/mine.toml --only drc,lvs,pex`. That run ends in `SIGNOFF PARTIAL`, because a whole run also holds each specification row to a bench on the extracted netlist, and the primitives have no benches yet. The sign-off LVS needs at least one device in a cell, so a bare guard ring is checked inside the cell that places it.
+A project of your own checks such a cell with a configuration like the one below, run from the folder above `mine` as `signoff run signoff/mine.toml --only drc,lvs,pex,lef`. That run ends in `SIGNOFF PARTIAL`, because a whole run of an analog configuration also holds specification rows to benches, which your configuration adds. The sign-off LVS needs at least one device in a cell, so a bare guard ring is checked inside the cell that places it.
 
 ```toml
 kind = "analog"
@@ -75,6 +89,7 @@ temp = 85
 cells = ["diffpair_n_w4_l0p5_f5_d1"]
 layout = "mine/gds/{cell}.gds"
 schematic = "mine/netlist/{cell}.spice"
+lef = ["mine/lef/{cell}.lef"]
 ```
 
 ## Layout
@@ -84,9 +99,14 @@ schematic = "mine/netlist/{cell}.spice"
 | `insetcells/tech.py` | layers and the rule values the generators draw to, each named after its rule |
 | `insetcells/devices.py` | own MOS rows with shared diffusion, contacted strips and end dummies |
 | `insetcells/cells.py` | the sign-off list, the views of a cell and the parameter sets read from names |
-| `insetcells/primitives/` | guard ring, matched pair, ringed transistor |
-| `insetcells/views/` | xschem schematic and symbol writers |
+| `insetcells/primitives/` | guard ring, matched pair, ringed transistor, current-starved inverter, cap_cmim unit, capacitor bank |
+| `insetcells/views/` | xschem schematic and symbol writers and the LEF writer |
 | `insetcells/checks/` | the layout check and the capacitance balance measurement |
+| `insetcells/measure/` | the bank's removal reader and the stage delay reader that the benches run |
+| `insetcells/datasheet.py` | runs the CACE datasheets on the extracted netlists and writes them |
+| `benches/` | ngspice decks of the own sign-off rows |
+| `cace/` | CACE datasheets, templates and scripts of the primitives |
 | `signoff/` | sign-off configurations, the copies of the locked limits and the pending list |
-| `xschem/` | generated schematics and symbols, committed as hand-over views |
+| `xschem/`, `lef/` | generated schematics, symbols and LEF views, committed as hand-over views |
+| `doc/` | design notes, the design review table, the datasheets and the records of attempts at rows out of reach |
 | `tests/` | pytest suites, `cases/` (own inputs), `fixtures/` (files from other tools), `faults/` (planted faults) |
