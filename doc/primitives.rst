@@ -53,30 +53,115 @@ The lower row is the upper one mirrored about the gap between them, with A and B
 
 Each matched row carries a text label ``match`` on layer 250/0 at the centre of its Activ. The layout check reads it to find the rows whose end fingers must be dummies.
 
+The balance of the two drains and of the two gates is held by own rows of the sign-off (see Benches and limits below).
+
+Current-starved inverter
+------------------------
+
+The inverter (``csinv``) stacks four single-finger devices: the starving PMOS (gate VBP) above the inverter PMOS, and the inverter NMOS above the starving NMOS (gate VBN). Each device has its own width and length. The two PMOS sit in an n+ ring in NWell tied to VDD, and the two NMOS in a p+ ring tied to VSS below it. The NMOS rows are mirrored, so both pairs face the middle, where OUT runs. The series nodes join on Metal2, and no diffusion is shared, so any two widths can be drawn.
+
+The two starving gates share one x and the two inverter gates another. VBP sits above VBN and IN is one straight Metal3 column between the starving and the inverter devices, which keeps the extracted IN to OUT coupling of the DLL's stage at 0.12 fF. VDD and VSS are Metal2 rails over the outer ring sides that reach the NWell edges, so stages placed side by side join their supplies. A row of 16 such stages passed the sign-off DRC in a run outside CI on 2026-12-20.
+
+.. list-table:: Ports of the current-starved inverter
+   :header-rows: 1
+
+   * - port
+     - metal
+     - function
+   * - ``IN``, ``OUT``
+     - Metal3 column
+     - input and output
+   * - ``VBN``, ``VBP``
+     - Metal3 column
+     - gates of the starving NMOS and PMOS
+   * - ``VDD``, ``VSS``
+     - Metal2 rail
+     - supplies and the two rings
+
+MIM unit
+--------
+
+A unit (``mimcap``) is one cap_cmim: a MIM of w x l over a Metal5 bottom plate (MINUS) that encloses it by 0.6 µm (MIM.c), Vmim cuts of 0.42 µm at a pitch of 1.26 µm, 0.36 µm inside the MIM (MIM.d), and a TopMetal1 top plate (PLUS) 0.1 µm beyond the MIM, grown to 1.64 µm around a small one (TM1.a). No PWell block is drawn, so Magic extracts cap_cmim and not cap_rfcmim. The kit gives 1.5 fF/µm² and 0.04 fF/µm of perimeter. The smallest unit, 1.145 µm square (MIM.a and MIM.f), holds 2.15 fF, and the 11.5 µm unit that stands in for the fine SAR in the amplifier's benches holds 200.2 fF.
+
+Capacitor bank
+--------------
+
+The bank (``capbank``) is a binary-weighted array of such units whose top plates form one TopMetal1 sheet, the bank's TOP node. Bit k is built from 2^k identical slices. A slice is a unit, a single-finger NMOS switch directly below it from its bottom plate to VSS, and the drain's via stack from Metal1 to Metal5. A switch gate high grounds the slice's bottom plate, and a gate low lets it float. A floating slice still leaves the unit in series with its bottom-plate parasitic Cp on TOP, so it removes Cu² / (Cu + Cp) and not the whole unit Cu.
+
+The slices stand in rows. The bits of at least one full row fill whole rows, and the lowest row holds the low bits, a spare unit and any fractional slices, each bit with a Metal2 gate track to a Metal3 column at the left, which carries its port. Every row has a Metal1 VSS rail under its switches, and all switches sit inside one p+ ring. Dummy units surround the array beyond the 1.64 µm gap (TM1.b) between the TOP sheet and a VSS TopMetal1 sheet, 1 µm farther out than the gap needs. Their plates and their sheet are tied to VSS. The spare unit sits on VSS and adds one fixed unit to TOP. In a bank with a coupling MIM it carries the reset switch of the internal node instead.
+
+The plates come in two kinds, chosen with ``shield``:
+
+- ``shield=0``: the units of one bit share their Metal5 plate, and the plates of two bits stand 1.0 µm apart. This is the smaller bank (1368 µm² for seven bits of 1.24 µm units). A unit's parasitic then follows its share of its plate's edge, so bits remove different amounts per unit. The carries to codes 64 and 112 miss the step rows, and three recorded attempts did not close that (design review D3).
+- ``shield=1``: every unit has a plate of its own, 0.24 µm inside a 0.2 µm VSS Metal5 grid that drops onto the rails, and the TOP sheet reaches over the grid's outer line. Every unit then sees the same parasitic whatever its neighbours' codes. The grid adds to Cp, so a floating unit removes about 55 % of Cu instead of about 78 %.
+
+Two ways to a finer step than a unit are built in:
+
+- ``fraction=2`` or ``4``: the low bits are built from fractional slices, whose bottom plate carries a grounded MIM Cg under the VSS sheet as well. A floating fractional slice removes Cu² / (Cu + Cg + Cp), so Cg = (fraction - 1) (Cu + Cp) makes it remove a half or a quarter of a plain slice. Cp comes from a fit of single-slice banks at tt_27 (2.20 fF shielded and 1.03 fF shared at a 1.24 µm unit and a 0.5 µm switch, plus 0.86 to 0.91 fF per µm of switch and 0.07 to 0.235 fF per µm of plate edge). With a quarter, bit 0 is one quarter slice, bit 1 two of them, and bit 2 one plain slice.
+- ``coupling``: a coupling MIM of the given side sits between the array's sheet (then the internal node MID) and the TOP port, which is the coupling MIM's Metal5 plate. A change at MID reaches TOP scaled by (Cc / (Cc + Cm))², where Cm is the array's capacitance. An NMOS on the spare unit's plate (gate RST) discharges MID, which otherwise has no DC path.
+
+.. list-table:: Ports of the capacitor bank
+   :header-rows: 1
+
+   * - port
+     - metal
+     - function
+   * - ``TOP``
+     - TopMetal1 sheet, or the coupling MIM's Metal5 plate
+     - the bank's node
+   * - ``SW0`` to ``SWn``
+     - Metal3 column
+     - switch gates of each bit, high grounds the bit's slices
+   * - ``RST``
+     - Metal3 column
+     - with a coupling MIM, high discharges MID
+   * - ``VSS``
+     - Metal1 ring
+     - switches, rails, VSS grid and dummies
+
+The generator refuses a switch that would lie more than 19 µm from its ring (LU.b). No bank within the bounds comes near that, the widest reaching 13 µm.
+
+Benches and limits
+------------------
+
+Each primitive has benches that run on its extracted netlist at the nine corners of the sign-off, as own rows of ``signoff/primitives.toml``. The limits and the analysis behind each are in the CACE datasheets under ``doc/datasheets/``, which ``make datasheets`` writes from the same circuits.
+
+- Matched pair (``benches/diffpair_offset.sp``): a PMOS pair near P1 (``diffpair_p_w2_l0p3_f3_d2``, 0.45 V input common mode) and an NMOS pair (``diffpair_n_w2_l0p3_f3_d1``, 0.7 V), each with a 100 µA ideal tail and the drains held at one voltage. A secant search in the control script finds the gate difference that makes the drain currents equal. The offset sigma of 40 fixed seeds at the typical corner is held to 2.0 mV (PMOS) and 3.5 mV (NMOS), from a Pelgrom calculation with the length and current-factor terms and a 1.18 allowance for a 40-sample estimate. The offset without mismatch is held to ±0.02 mV, which one finger changed by 5 nm would exceed. Magic extracts each side as one device per finger, with its own random draws.
+- Current-starved inverter (``benches/csinv_delay.sp``): a chain of ten DLL stages, with stages 3 to 8 measured by ``insetcells.measure.delay`` at 50 % of VDD. The fastest bias ties VBN to VDD and VBP to VSS. The slowest is the DLL replica's floor, 3.5 µA mirrored onto both starving devices. The stage is held to 150 ps at the fastest bias and to 450 to 800 ps at the floor, inside the 250 ps and the 406 to 937.5 ps that the DLL's range rows and its three half periods allow a stage.
+- Capacitor bank (``insetcells.measure.capbank``): an ngspice deck steps every code and reads the capacitance at TOP from one AC point at 1 MHz. The reader gives the removal of every code, the mean step (the nominal LSB), the largest step onto a code whose lowest bit is clear (a carry) and the smallest step at any code. Every carry is held to 1.5 LSB, because the amplifier's operating code must not sit on a larger one, and every step to at least 0.5 LSB, so the calibration's successive approximation sees a bank that grows with the code. The mean step is held to a window from Cu² / (Cu + Cp) over the cap corners. The shared bank's step rows stand as out of reach, with the three attempts recorded in ``doc/attempts/``.
+- Balance (``insetcells.checks.balance figures``): on every listed pair, the extracted capacitance of DA against DB and of GA against GB, as the kit simulates the netlist, each held to 0.2 fF. Three pairs miss on the drains by 0.21 to 0.36 fF (design review D4) and stand in signoff/pending.
+
+A test runs the bank's reader on a hand-drawn bank of 10 µm kit MIMs and checks the removal of every code against the kit's 1.5 fF/µm² and 0.04 fF/µm within 2 %.
+
+Views
+-----
+
+``insetcells.cells.write_views`` writes, for every cell, the GDS, the xschem schematic and symbol, the netlist that xschem writes from them, and a LEF view. The LEF is an abstract of class BLOCK in the GDS's own coordinates, with the cell's bounding box as its size, one pin for each labelled port on its pin shapes, and every other shape from Metal1 to TopMetal1 as an obstruction. ``make views`` copies the schematics, symbols and LEF views into ``xschem/`` and ``lef/``, and the sign-off's ``rebuilt`` check holds every committed view to the one just built.
+
+CACE 2.13 runs the benches of the four primitives (the guard ring as the ringed transistor, with its on and off current) on the netlists that ``signoff extract`` writes. ``insetcells.datasheet`` stages each CACE project under ``build/cace/``, checks that every deck CACE ran is its template with the run's values filled in, runs a bench in plain batch ngspice where CACE fails on it, and writes each datasheet with the command, the date and, for every figure, the tool that produced it. CACE cannot read plain SPICE templates, so each template is wrapped in an xschem code block.
+
 Signed-off cells
 ----------------
 
-``signoff/primitives.toml`` lists 35 cells, which ``make build`` draws from ``insetcells.cells.PRIMITIVES``. A test holds the two lists equal.
+``signoff/primitives.toml`` lists 61 cells, which ``make build`` draws from ``insetcells.cells.PRIMITIVES``. A test holds the two lists equal.
 
 .. list-table::
    :header-rows: 1
 
    * - group
      - cells
-   * - first sizes
-     - NMOS pairs of 1 µm / 0.13 µm (one finger), 2 µm / 0.3 µm (three fingers) and 0.5 µm / 1 µm (three fingers), PMOS pairs of 1.5 µm / 0.13 µm and 2 µm / 0.3 µm with two dummies
-   * - spread
-     - twelve pairs with fingers from 0.3 µm to 3.3 µm, gates from 0.13 µm to 1 µm, one to five fingers and one to three dummies, half of them PMOS
-   * - odd steps
-     - an NMOS pair of 0.305 µm / 0.135 µm and a PMOS pair of 1.255 µm / 0.185 µm
-   * - edges
-     - a 10 µm gate, a 10 µm PMOS finger, and an NMOS and a PMOS pair with 15 fingers and 4 dummies at 0.3 µm to 0.5 µm fingers
+   * - pairs
+     - five pairs at the first sizes, twelve spread over fingers of 0.3 µm to 3.3 µm, gates of 0.13 µm to 1 µm, one to five fingers and one to three dummies, two on odd 5 nm steps, and four at the edges (a 10 µm gate, a 10 µm finger, and 15 fingers with 4 dummies of each type)
    * - rings
-     - eight ringed transistors with rings of 0.3 µm to 1.0 µm around boxes of 5.5 µm x 4.5 µm to 20 µm x 10 µm, among them the 1.0 µm n ring around 10 µm x 4.5 µm
-   * - ring edges
-     - p and n rings of 1.5 µm, the smallest p box of 4.32 µm x 3.345 µm and an n ring around 30 µm x 30 µm
+     - eight ringed transistors with rings of 0.3 µm to 1.0 µm, and four at the edges (1.5 µm rings of each type, the smallest p box of 4.32 µm x 3.345 µm and an n ring around 30 µm x 30 µm)
+   * - inverters
+     - the DLL's stage (0.3/0.13 and 0.6/0.13 µm between starving devices of 0.6/0.5 and 1.5/0.5 µm), a larger stage, and eight at the edges and on odd steps
+   * - MIM units
+     - the smallest unit, the 11.5 µm load of the amplifier's benches and a 3 µm x 20 µm unit
+   * - banks
+     - 7-bit banks of 1.24 µm units with plain, quarter-unit and coupled (12 µm coupling MIM) low steps, all shielded, the 7-bit bank with shared plates, five banks at the edges (1, 3, 4 and 5 bits, units of 1.145 µm and 2 µm, switches of 0.35 µm and 1 µm, a 40 µm coupling MIM, the widest shielded bank), and four sizes that a probe of random sizes once found failing DRC
 
-The CI run of ``.ci/run`` at commit 434e30d on 2026-12-20, limited to two cores, passed drc, lvs, pex, rebuilt and both faults on all 35 cells. The areas below are the ``area_um2`` figures of that run. A bare ``guardring`` cell has no device and is not listed.
+A bare ``guardring`` cell has no device and is not listed. ``signoff run signoff/primitives.toml`` at commit fd39e26 on 2026-12-20, outside CI on eight cores, passed drc, lvs, pex, lef, rebuilt and both faults on all 61 cells, and 60 of the 65 bench rows. The five open rows are the shared bank's two step rows and the drains of three pairs. The areas below are its ``area_um2`` figures.
 
 .. list-table:: Areas of the listed cells
    :header-rows: 1
@@ -114,7 +199,7 @@ The CI run of ``.ci/run`` at commit 434e30d on 2026-12-20, limited to two cores,
    * - ``diffpair_p_w2p7_l0p25_f1_d2``
      - 117.8
    * - ``diffpair_n_w0p45_l1_f5_d2``
-     - 184.8
+     - 184.7
    * - ``diffpair_p_w1_l0p65_f5_d3``
      - 200.3
    * - ``diffpair_n_w0p305_l0p135_f3_d1``
@@ -153,184 +238,57 @@ The CI run of ``.ci/run`` at commit 434e30d on 2026-12-20, limited to two cores,
      - 19.9
    * - ``ringmos_n_30x30_w0p3``
      - 966.0
+   * - ``csinv_n0p3x0p13_p0p6x0p13_sn0p6x0p5_sp1p5x0p5``
+     - 33.7
+   * - ``csinv_n0p5x0p13_p1x0p13_sn1x0p5_sp2x0p5``
+     - 37.4
+   * - ``csinv_n0p3x0p13_p0p3x0p13_sn0p3x0p13_sp0p3x0p13``
+     - 25.0
+   * - ``csinv_n0p3x0p13_p0p6x0p13_sn0p6x2_sp1p5x2``
+     - 45.9
+   * - ``csinv_n5x0p13_p5x0p13_sn5x0p5_sp5x0p5``
+     - 66.4
+   * - ``csinv_n10x10_p10x10_sn10x10_sp10x10``
+     - 612.2
+   * - ``csinv_n0p305x0p135_p0p615x0p185_sn0p605x0p505_sp1p255x0p495``
+     - 33.1
+   * - ``csinv_n0p3x10_p0p3x10_sn10x0p13_sp10x0p13``
+     - 355.2
+   * - ``csinv_n10x0p13_p10x0p13_sn0p3x10_sp0p3x10``
+     - 355.2
+   * - ``csinv_n0p3x0p13_p10x3_sn4x0p13_sp0p3x1``
+     - 150.5
+   * - ``mimcap_w1p145_l1p145``
+     - 5.5
+   * - ``mimcap_w11p5_l11p5``
+     - 161.3
+   * - ``mimcap_w3_l20``
+     - 89.0
+   * - ``capbank_b7_u1p24_f1_s0p5_c0_sh``
+     - 2171.3
+   * - ``capbank_b7_u1p24_f4_s0p5_c0_sh``
+     - 1281.2
+   * - ``capbank_b7_u1p24_f1_s0p5_c12_sh``
+     - 2737.4
+   * - ``capbank_b7_u1p24_f1_s0p5_c0``
+     - 1368.3
+   * - ``capbank_b3_u1p24_f1_s0p5_c0_sh``
+     - 396.7
+   * - ``capbank_b4_u1p24_f2_s0p35_c0``
+     - 374.6
+   * - ``capbank_b1_u1p145_f1_s1_c0``
+     - 182.0
+   * - ``capbank_b5_u2_f2_s0p35_c40_sh``
+     - 4046.6
+   * - ``capbank_b7_u2_f1_s0p5_c0_sh``
+     - 3226.0
+   * - ``capbank_b7_u1p24_f1_s0p575_c0``
+     - 1369.2
+   * - ``capbank_b7_u1p155_f1_s0p5_c0``
+     - 1287.7
+   * - ``capbank_b7_u1p24_f4_s0p68_c0_sh``
+     - 1300.1
+   * - ``capbank_b7_u1p365_f4_s0p5_c0_sh``
+     - 1361.9
 
-Capacitance balance
--------------------
-
-``insetcells.checks.balance`` sums every extracted capacitor on a net and adds the zero-bias junction from the extracted diffusion area and perimeter, using the typical PSP coefficients of the kit's model card. ``make checks`` compares DA with DB and GA with GB on every listed pair, against a limit of 0.2 fF, and prints the cell's name on every line.
-
-The same CI run gave the figures below from the netlists that ``signoff extract`` wrote. The drains of the 23 pairs differ by 0.006 to 0.016 fF and the gates by at most 0.003 fF, against 0.25 to 0.85 fF on the gates of the first five pairs as drawn before the lower row was mirrored (design review D2).
-
-.. list-table:: Balance of the listed pairs
-   :header-rows: 1
-
-   * - cell
-     - DA (fF)
-     - DB (fF)
-     - drain difference (fF)
-     - GA (fF)
-     - GB (fF)
-     - gate difference (fF)
-   * - ``diffpair_n_w1_l0p13_f1_d1``
-     - 7.884
-     - 7.878
-     - 0.006
-     - 3.269
-     - 3.269
-     - 0.001
-   * - ``diffpair_n_w2_l0p3_f3_d1``
-     - 16.526
-     - 16.520
-     - 0.006
-     - 5.991
-     - 5.992
-     - 0.001
-   * - ``diffpair_n_w0p5_l1_f3_d1``
-     - 14.983
-     - 14.974
-     - 0.009
-     - 9.750
-     - 9.747
-     - 0.003
-   * - ``diffpair_p_w1p5_l0p13_f1_d1``
-     - 8.823
-     - 8.817
-     - 0.006
-     - 3.352
-     - 3.353
-     - 0.001
-   * - ``diffpair_p_w2_l0p3_f3_d2``
-     - 20.510
-     - 20.503
-     - 0.008
-     - 6.763
-     - 6.763
-     - 0.001
-   * - ``diffpair_n_w0p3_l0p13_f1_d1``
-     - 6.253
-     - 6.248
-     - 0.006
-     - 3.200
-     - 3.201
-     - 0.001
-   * - ``diffpair_p_w0p3_l0p5_f3_d2``
-     - 14.301
-     - 14.292
-     - 0.009
-     - 7.421
-     - 7.422
-     - 0.001
-   * - ``diffpair_n_w3p3_l0p13_f5_d1``
-     - 29.684
-     - 29.678
-     - 0.006
-     - 7.096
-     - 7.096
-     - 0.000
-   * - ``diffpair_p_w3p3_l1_f1_d3``
-     - 33.321
-     - 33.308
-     - 0.013
-     - 9.355
-     - 9.356
-     - 0.001
-   * - ``diffpair_n_w0p8_l0p2_f5_d3``
-     - 21.078
-     - 21.068
-     - 0.010
-     - 7.994
-     - 7.994
-     - 0.000
-   * - ``diffpair_p_w1p2_l0p15_f5_d1``
-     - 16.585
-     - 16.579
-     - 0.006
-     - 6.582
-     - 6.582
-     - 0.000
-   * - ``diffpair_n_w2p5_l0p5_f1_d2``
-     - 18.394
-     - 18.386
-     - 0.008
-     - 5.355
-     - 5.356
-     - 0.001
-   * - ``diffpair_p_w0p6_l0p8_f3_d1``
-     - 13.648
-     - 13.641
-     - 0.008
-     - 8.461
-     - 8.460
-     - 0.001
-   * - ``diffpair_n_w1p6_l0p35_f3_d3``
-     - 23.973
-     - 23.963
-     - 0.010
-     - 7.669
-     - 7.670
-     - 0.001
-   * - ``diffpair_p_w2p7_l0p25_f1_d2``
-     - 16.693
-     - 16.686
-     - 0.007
-     - 4.451
-     - 4.452
-     - 0.001
-   * - ``diffpair_n_w0p45_l1_f5_d2``
-     - 25.530
-     - 25.518
-     - 0.012
-     - 15.523
-     - 15.521
-     - 0.002
-   * - ``diffpair_p_w1_l0p65_f5_d3``
-     - 28.669
-     - 28.657
-     - 0.012
-     - 13.430
-     - 13.429
-     - 0.001
-   * - ``diffpair_n_w0p305_l0p135_f3_d1``
-     - 9.058
-     - 9.052
-     - 0.006
-     - 4.713
-     - 4.713
-     - 0.000
-   * - ``diffpair_p_w1p255_l0p185_f1_d2``
-     - 11.718
-     - 11.711
-     - 0.007
-     - 3.971
-     - 3.972
-     - 0.001
-   * - ``diffpair_n_w0p3_l10_f1_d1``
-     - 47.550
-     - 47.533
-     - 0.016
-     - 29.658
-     - 29.660
-     - 0.001
-   * - ``diffpair_p_w10_l0p13_f1_d1``
-     - 28.352
-     - 28.346
-     - 0.006
-     - 4.850
-     - 4.851
-     - 0.001
-   * - ``diffpair_n_w0p5_l0p13_f15_d4``
-     - 35.706
-     - 35.695
-     - 0.010
-     - 15.320
-     - 15.318
-     - 0.002
-   * - ``diffpair_p_w0p3_l0p13_f15_d4``
-     - 32.317
-     - 32.307
-     - 0.010
-     - 15.391
-     - 15.389
-     - 0.002
-
-The junction part of the drain figures is too high in absolute terms. Magic gives the first dummy on each drain a source area and perimeter equal to the drain net's Metal1, which adds a few fF of junction that is not there. The kit's models also recompute the junction of a device whose ``as`` is 0, which Magic writes for some dummies. Both effects are the same on the two drains, so the difference stands. They will matter to the residue amplifier, whose D node capacitance sets the gain, and the amplifier's sizing must take them into account.
+Probes outside CI, with fixed seeds, built sizes that are not in the list and ran them through the sign-off's drc, lvs and pex and the layout check. A probe of 40 banks and 8 MIM units (seed 20261221) found two faults in the bank generator, both fixed: rows lost 5 nm of M1.b where (unit - switch) / 2 fell on a half grid step, and a fractional plate ran 0.24 µm beside a VSS grid block wider than 5 µm (M5.f). Four of its failing sizes are now in the list.
