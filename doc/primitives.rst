@@ -131,7 +131,7 @@ Each primitive has benches that run on its extracted netlist at the nine corners
 - Capacitor bank (``insetcells.measure.capbank``): an ngspice deck steps every code and reads the capacitance at TOP from one AC point at 1 MHz. The reader gives the removal of every code, the mean step (the nominal LSB), the largest step onto a code whose lowest bit is clear (a carry) and the smallest step at any code. Every carry is held to 1.5 LSB, because the amplifier's operating code must not sit on a larger one, and every step to at least 0.5 LSB, so the calibration's successive approximation sees a bank that grows with the code. The mean step is held to a window from Cu² / (Cu + Cp) over the cap corners. The shared bank's step rows stand as out of reach, with the three attempts recorded in ``doc/attempts/``.
 - Balance (``insetcells.checks.balance figures``): on every listed pair, the extracted capacitance of DA against DB and of GA against GB, as the kit simulates the netlist, each held to 0.2 fF. Three pairs miss on the drains by 0.21 to 0.36 fF (design review D4) and stand in signoff/pending.
 
-A test runs the bank's reader on a hand-drawn bank of 10 µm kit MIMs and checks the removal of every code against the kit's 1.5 fF/µm² and 0.04 fF/µm within 2 %.
+A test runs the bank's reader on a two-bit bank of 10 µm kit MIMs written as a netlist and checks the removal of every code against the kit's 1.5 fF/µm² and 0.04 fF/µm within 2 %.
 
 Views
 -----
@@ -291,4 +291,4 @@ A bare ``guardring`` cell has no device and is not listed. ``signoff run signoff
    * - ``capbank_b7_u1p365_f4_s0p5_c0_sh``
      - 1361.9
 
-Probes outside CI, with fixed seeds, built sizes that are not in the list and ran them through the sign-off's drc, lvs and pex and the layout check. A probe of 40 banks and 8 MIM units (seed 20261221) found two faults in the bank generator, both fixed: rows lost 5 nm of M1.b where (unit - switch) / 2 fell on a half grid step, and a fractional plate ran 0.24 µm beside a VSS grid block wider than 5 µm (M5.f). Four of its failing sizes are now in the list.
+Probes outside CI, with fixed seeds, built sizes that are not in the list and ran them through the sign-off's drc, lvs and pex and the layout check. A probe of 40 banks and 8 MIM units (seed 20261221) found two faults in the bank generator, both fixed: rows lost 5 nm of M1.b where (unit - switch) / 2 fell on a half grid step, and a fractional plate ran 0.24 µm beside a VSS grid block wider than 5 µm (M5.f). Four of its failing sizes are now in the list. After the fixes the same 48 sizes, 60 more banks (seed 20261222) and 12 chosen edge banks all passed drc, lvs, pex and the layout check.

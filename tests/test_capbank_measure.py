@@ -113,7 +113,7 @@ def test_command_refuses_another_cell(tmp_path, capsys):
 
 
 # HAND CALCULATION
-def test_removal_of_a_hand_drawn_bank_matches_the_mim_formula(tmp_path):
+def test_removal_of_a_netlist_bank_matches_the_mim_formula(tmp_path):
     """The reader on a two-bit bank of 10 um kit MIMs, against 1.5 fF/um2 and 0.04 fF/um.
 
     With every switch closed TOP carries the three units exactly. Each floating slice removes

@@ -42,7 +42,7 @@ def plant(deck, side, pin, volts):
 def simulate(folder, deck, netlists):
     """Runs the bench body at tt, 27 C, the way signoff frames it, and returns ({figure: value}, log, exit code)."""
     body = deck.split("\n", 1)[1].replace("\n.end\n", "\n")
-    header = [f"* {DECK.stem} by hand", f".lib {kit() / 'models' / 'cornerMOSlv.lib'} mos_tt", ".temp 27",
+    header = [f"* {DECK.stem} outside signoff", f".lib {kit() / 'models' / 'cornerMOSlv.lib'} mos_tt", ".temp 27",
               ".param vdd=1.2", *(f'.include "{path}"' for path in netlists)]
     (folder / "bench.sp").write_text("\n".join(header) + "\n" + body + "\n.end\n")
     start = (kit() / ".spiceinit").read_text() + "\nset num_threads=1\n"

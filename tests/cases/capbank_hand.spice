@@ -1,4 +1,4 @@
-* Two-bit bank drawn by hand for the removal reader. The kit MIMs are 10 um x 10 um, so a unit is
+* Two-bit bank written as a netlist for the removal reader. The kit MIMs are 10 um x 10 um, so a unit is
 * 1.5 fF/um2 * 100 um2 + 0.04 fF/um * 40 um = 151.6 fF, and a switch's junction of about 0.5 fF
 * leaves a remnant well under 1 % of it when its slice floats.
 .subckt capbank_b2_u2_f1_s0p5_c0 TOP SW0 SW1 VSS

@@ -2,7 +2,7 @@
 
 insetcells is a Python library that draws layout primitives for IHP SG13G2 (sg13_lv_nmos, sg13_lv_pmos, cap_cmim) with klayout.db. It is meant to build the fully dynamic blocks of a pipelined SAR ADC, the residue amplifier and the DLL that times it, from these primitives. Every cell comes out of code: the layout, the xschem schematic and symbol, the SPICE netlist that xschem writes and the LEF view are generated from one parameter set, and each cell is signed off on its extracted netlist.
 
-Today the primitives are built: the matched differential pair, the guard ring, the current-starved inverter, the cap_cmim unit and the switched capacitor bank. The 57 cells in `signoff/primitives.toml` pass DRC, LVS, extraction and the LEF check in sign-off, and the benches of the pair, the inverter and the bank run on their extracted netlists at the nine corners. CACE datasheets of the primitives are in `doc/datasheets/`. The residue amplifier and the DLL are not built yet. `signoff/pending` lists every item that is still open, including three matched pairs whose extracted drains differ by more than 0.2 fF and the bank whose bits share their plates, whose carry steps miss their rows.
+Today the primitives are built: the matched differential pair, the guard ring, the current-starved inverter, the cap_cmim unit and the switched capacitor bank. The 61 cells in `signoff/primitives.toml` pass DRC, LVS, extraction and the LEF check in sign-off, and the benches of the pair, the inverter and the bank run on their extracted netlists at the nine corners. CACE datasheets of the primitives are in `doc/datasheets/`. The residue amplifier and the DLL are not built yet. `signoff/pending` lists every item that is still open, including three matched pairs whose extracted drains differ by more than 0.2 fF and the bank whose bits share their plates, whose carry steps miss their rows.
 
 ## Commands
 
