@@ -4,9 +4,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/residue_amp.toml
 
-.PHONY: build views checks signoff cace datasheets test clean
+.PHONY: build views tables sizing checks signoff cace datasheets test clean
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
@@ -17,12 +17,20 @@ $(PYTHON): pyproject.toml
 build: $(PYTHON)
 	$(PYTHON) -m insetcells.build --out build
 
-# Refresh the committed hand-over views from a fresh build
+# Refresh the committed hand-over views and the amplifier's testbench deck from a fresh build
 views: build
 	mkdir -p xschem lef
 	rm -f xschem/*.sch xschem/*.sym lef/*.lef
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 	cp build/lef/*.lef lef/
+	cp build/benches/residue_amp/testbench.spice benches/residue_amp/
+
+# Regenerate the gm/ID tables, then the amplifier's sizing and parameter set; both are committed
+tables: $(PYTHON)
+	$(PYTHON) -m insetcells.blocks.residue_amp.gmid --out insetcells/blocks/residue_amp/gmid_tables.csv
+
+sizing: $(PYTHON)
+	$(PYTHON) -m insetcells.blocks.residue_amp.sizing
 
 checks: build
 	$(PYTHON) -m insetcells.checks.layout build/gds/*.gds

@@ -1,126 +1,156 @@
 Design review
 =============
 
-The architecture of the first release was reviewed before any design work by reviewers who had only the specification and the architecture. Each finding below came with a failing case, and the architecture was fixed before design started. A second reading of the architecture and the specification added the cases S1 to S4. They were found by reasoning, nothing was simulated for them, and each belongs to a block that is not built yet. The changes D1 to D4 were made while the primitives were drawn.
+The architecture of the first release was reviewed before any design work by reviewers who had only the specification and the architecture. Each finding R1 to R9 and M1 to M7 came with a failing case, and the architecture was fixed before design started. A second reading of the architecture and the specification added S1 to S4, found by reasoning with nothing simulated. D1 to D4 came up while the primitives were drawn, and A1 to A4 while the residue amplifier was sized and its schematic simulated.
 
-Severity is *serious* where the case breaks a binding row or the function, and *minor* where it costs margin, time or a stretch row. A test or run marked *later* belongs to a block that is not built yet. Its row stays in signoff/pending until the run exists.
-
-Serious findings
-----------------
+Severity is *serious* where the case breaks a binding row or the function, and *minor* where it costs margin, time or a stretch row. A test or run marked *later* belongs to a part that is not built yet, and its row stays in signoff/pending until the run exists. Figures of the amplifier come from the sizing report (Residue amplifier sizing, written by ``make sizing``) and from ``signoff run signoff/residue_amp.toml`` on the schematic netlist, whose rows are held to the schematic until the layout exists.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 30 30
+   :widths: 5 7 30 29 29
 
    * - id
+     - severity
      - failing case
      - fix
      - test or run
    * - R1
+     - serious
      - Calibration that decides on the 7-bit readout at ±12.5 mV. Every gain from 3.9375 up reads codes 127 and 0, so the search settles up to 1.56 % low against the 0.75 % row.
-     - Search on the unquantized span of the differential outputs, keep the nearer boundary code, print the measured gain, exit normally when no code brackets 4.0.
-     - Later: calibration tests with a block at gain 3.95 (must read -1.25 %) and with an offset that must not move the pick, and the ``gain`` bench at nine corners.
+     - ``insetcells.calibrate`` searches on the unquantized span of the differential outputs, so the offset cancels. It keeps the nearer of the two boundary codes, prints the code, the gain and the error, and exits normally with ``bracketed = 0`` when no code brackets 4.0. The readout is printed and never decides.
+     - Calibration tests: a block at 3.95 reads -1.25 % both at an end code and as a bracket pick, an offset of ±3 mV leaves the code unchanged, unequal neighbours are picked in both orders, and a missing code, a NaN or a span that does not rise fails. The ``gain`` bench reaches 4.0 at nine corners on the schematic with errors of 0.02 to 0.33 %. Later: the same on the extracted netlist.
    * - R2
+     - serious
      - Bank of plain 2.5 fF units at a CD of 182 fF. One code moves the gain by 1.3 %, and the carry from 63 to 64 can step by 2.2 %.
-     - Step near the operating code at most 0.45 % of CD (fractional unit, series units or a coupling MIM), bit k built from 2^k identical slices, worst error over nine corners computed from extracted parasitics.
-     - The capbank rows of the primitives' sign-off read the removal of every code on the extracted netlist at nine corners and hold every carry step to 1.5 LSB and every step to at least 0.5 LSB, on a plain, a fractional and a coupled 7-bit bank. Later: sizing test of the worst gain error, ``gain`` bench.
+     - Bit k is built from 2^k identical slices. The amplifier uses the quarter-unit shielded bank, and the sizing computes the capacitance of every code from the extracted plate parasitic and sheet of the bank, picks the unit whose mean step stays within 0.45 % of CD at every corner (0.40 % at 1.24 µm), and predicts the error of the nearer code at each corner.
+     - Capbank rows of the primitives' sign-off (every carry at most 1.5 LSB on the extracted fractional bank). Sizing tests of the bank's capacitance against hand values. The sizing predicts 0.03 to 0.11 % for the extracted bank. Later: ``gain`` bench on the extracted netlist.
    * - R3
+     - serious
      - Amplification time at SS with a gain of 4.0. The probe devices need about 3.7 ns once the wcs load, the CLKA buffer and the P2 turn-off tail are counted.
-     - Size for I3 S of at least 367 µA/V at SS with the 220 fF load, and predict the time with the buffer and the tail.
-     - Later: sizing test against simulation at ss_27, ``timing`` bench at the SS corners.
+     - The sizing scales the P3 branch until its model meets 2.4 ns at ss_27 with the gain at 4.0. The model starts the core at the CLKA buffer's delay and counts the tail that P2's drain overlap couples into the output (A2).
+     - The sizing predicts 2.34, 2.41 and 2.64 ns at ss_0, ss_27 and ss_85. Later: ``timing`` bench at the SS corners and the test of the predicted time at ss_27.
    * - R4
+     - serious
      - P3 narrowed to a quarter keeps its gm/I, so the common-mode shift at the calibrated code can fall and the planted fault escape the cm_shift row.
-     - The sizing computes cm_shift with the faulted P3, the fault is simulated on the schematic at 100 MHz before layout, and a second fault entry holds the same patch to the gain row. Nothing is weakened to catch it.
-     - Later: schematic run of the fault at nine corners, both fault entries in the amplifier's configuration.
+     - The sizing computes the shift with P3 at a quarter at the code calibration would pick. With the fault the gain falls to 1.9 to 2.2 at code 0, so calibration stops at code 0, and there the model's shift is 5.3 to 6.6 mV, under the 20 mV row. A second fault entry holds the patch to the gain row. Nothing is weakened to catch it.
+     - Sizing report. Later: schematic run of the fault at nine corners and both fault entries in the amplifier's configuration.
    * - R5
+     - serious
      - DLL reset released 4.5 ns after a rising reference edge. The detector pairs each reference edge with the next cycle's tap edge and holds VCTRL at the fast rail.
      - Arm each detector's reference input only after the first last-tap edge that follows the release.
      - Later: lock bench with releases at 0.5, 2.5, 4.5 and 7.5 ns at every corner.
    * - R6
+     - serious
      - A single detector on the falling reference edge with a 49 % duty reference locks 100 ps off.
      - Two detectors on edges of the same direction into one charge pump.
      - Later: lock_error_duty row at 45 % and 55 % duty.
    * - R7
+     - serious
      - A single ABBA row puts both outer strips and both dummies on the drain of A, about 5 fF more on D+ and 2.7 mV of systematic offset.
-     - Cross-coupled quad in two rows, each drain with one outer strip and one dummy in each row, drain tracks swapped in height between the rows.
-     - The balance rows of the primitives' sign-off on every listed pair, read as the kit simulates the extracted netlist. Three pairs miss by 0.21 to 0.36 fF through Magic's dummy diffusions (D4) and stand in signoff/pending. Later: offset_systematic row.
+     - Cross-coupled quad in two rows, each drain with one outer strip and one dummy in each row.
+     - Balance rows of the primitives' sign-off on every listed pair. Three pairs miss by 0.21 to 0.36 fF through Magic's dummy diffusions (D4) and stand in signoff/pending. Later: offset_systematic row on the extracted amplifier.
    * - R8
+     - serious
      - One Verilog-A parameter set for nine corners misses the time by more than 10 % at SS and FF, and a model fitted to the extracted runs agrees by construction.
      - Per-corner parameters from the sizing code, compared at points not used to set them.
      - Later: ``model`` bench at nine corners, test with the model's time doubled.
    * - R9
+     - serious
      - About 5500 amplifications in 3600 core-seconds, and no extracted transient timed yet.
-     - Time one extracted transient first, start calibration from the predicted code, several inputs per transient.
-     - Later: CI log of the amplifier's sign-off time on two cores.
+     - Calibration starts from the code the sizing predicts and takes a secant step from the measured slope (A3), and every bench puts all its inputs and codes into one transient.
+     - One amplification of the schematic takes about 2.7 s on one thread. The closing note of each amplifier issue gives the sign-off time on two cores. Later: an extracted transient.
    * - S1
-     - Error figures with only a maximum pass however far low they are. A bank that reaches only 3.4 at SS prints -15 %, which is below 0.75. The same holds for a DLL locked at 4.5 ns (-500 ps) and a model with half the real time (-50 %).
-     - The figures ``gain.error_pct``, ``model.gain_error_pct``, ``model.time_error_pct`` and ``lock.error_ps`` are absolute values. A bench prints the signed value under another name (for example ``gain.error_signed_pct``). Each bench gets a test with a case just past the limit on the low side.
-     - Later, with the benches. The sign-off command also fails a figure that meets a lone maximum only by being negative.
+     - serious
+     - Error figures with only a maximum pass however far low they are. A bank that reaches only 3.4 at SS prints -15 %, and the same holds for a DLL locked at 4.5 ns and a model with half the real time.
+     - ``gain.error_pct`` is the absolute value and ``gain.error_signed_pct`` the signed one. The model and lock benches will print theirs the same way.
+     - The calibration test at 3.95 reads error_pct 1.25, just past the row on the low side. Later: model and lock benches.
    * - S2
-     - No DLL tap is assigned to CLKA, SMP and RST. With the amplification window taken from rising tap 7 and falling tap 4, a 45 % duty reference shortens the window from 3.125 ns to 2.625 ns, and an SS amplifier that needs 2.9 ns is sampled early while every row passes.
-     - A table assigns a tap and an edge direction to every comparator, CLKA, SMP and RST edge. Both ends of the amplification window come from edges of one direction, and the window width is checked at 45 % and 55 % duty.
+     - serious
+     - No DLL tap is assigned to CLKA, SMP and RST. A window from rising tap 7 to falling tap 4 shrinks from 3.125 ns to 2.625 ns at 45 % duty.
+     - A tap table with both ends of the window on edges of one direction, checked at 45 % and 55 % duty.
      - Later, with the DLL schematic and its lock bench.
    * - S3
-     - The benches drive INP and INN from voltage sources, but in the converter they are floating coarse DAC nodes. About 20 fC of kickback into each input raises the common mode by about 40 mV on a 500 fF DAC, which slows amplification and moves the calibrated code.
-     - The coarse DAC capacitance per side becomes an interface number. Every amplifier bench precharges capacitors of that value to the input voltages and disconnects them before CLKA falls.
-     - Later, with the amplifier benches.
+     - serious
+     - Benches that drive INP and INN from voltage sources never see the kickback of P1 and P3 into the floating coarse DAC.
+     - The amplifier's testbench precharges 500 fF per side through switches that open 0.3 ns before CLKA falls, so the inputs float while the block amplifies. The sizing model carries the same kickback.
+     - Every amplifier bench. In a probe of an earlier sizing at tt_27 the input common mode rose by about 40 mV as the headers turned on and by 95 mV over the amplification.
    * - S4
-     - Mismatch runs only at the typical corners, although the offset row binds at FF and SS. A TT sigma of 2.9 mV can become 3.1 mV at FF because the length and current-factor terms grow with overdrive.
-     - Run the 40 seeds at all nine corners before release, and keep the worst FF and SS corners in CI beside TT, as the project's own rows.
+     - serious
+     - The offset sigma binds at FF and SS, where I/gm is larger, but mismatch runs only at the typical corners.
+     - The 40 seeds also run at the worst FF and SS corners as the project's own rows, and at all nine corners before a release.
      - Later, with the offset bench.
-
-Minor findings
---------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 34 30 30
-
-   * - id
-     - failing case
-     - fix
-     - test or run
    * - M1
+     - minor
      - A timing bench with a running CLKA. CLKA rises at 5 ns, P2 turns back on and the X nodes dump about 4 fC into each output.
      - Hold CLKA and RST low through the window.
      - Later: ``timing`` bench.
    * - M2
+     - minor
      - A capbank without a ring fails the layout check, and a MIM inside PWell block extracts as cap_rfcmim.
      - Ring the switch row, keep PWell block out, show cap_cmim in LVS.
-     - The sign-off of every listed capbank: the switches sit inside one p+ ring, no PWell block is drawn, LVS finds cap_cmim devices, and the layout check passes.
+     - Sign-off of every listed capbank.
    * - M3
+     - minor
      - The offset budget left out length mismatch, factuo and the P2 cut-off, about 2.5 mV in all at the probe sizes.
-     - The wider devices of R3 bring it to about 2.1 mV. Only a longer L reduces the length term.
-     - Later: sizing test and the ``offset`` bench.
+     - P1 and P3 are 0.3 µm long, so the 2 nm length spread is 0.67 % of their current. The sizing predicts sigma from every threshold, current-factor and length term of P1, P3 and P2 through the model.
+     - The sizing predicts 1.84 to 2.08 mV at tt_0, tt_27, ff_85 and ss_85, with P1 giving 1.35 to 1.42 mV, P2 1.04 to 1.32 mV and P3 0.69 to 0.76 mV. Later: ``offset`` bench.
    * - M4
+     - minor
      - Energy of about 0.9 to 0.95 pJ at ff_85 once buffers, headers and bank gates count.
-     - Target 0.85 pJ at ff_85, CD near 180 fF.
-     - Later: ``energy`` bench.
+     - The sized core needs only 84 to 105 fF on D, well below the 180 fF of the architecture's probe.
+     - The sizing predicts 0.57 to 0.64 pJ with the clock nets and bank gates. Later: ``energy`` bench.
    * - M5
+     - minor
      - Units with a Metal5 island each put the two banks at about 2600 µm².
-     - Units of one bit share their plate where the bank is built with ``shield=0``. Such a bank misses its step rows (D3), so the generator also draws a plate for every unit inside a VSS grid (``shield=1``), which costs area.
-     - The 7-bit plain bank takes 1368 µm² with shared plates and 2171 µm² shielded, and the shielded fractional bank 1281 µm² (sign-off areas). Later: area row.
+     - Units of one bit can share their plate (``shield=0``), but such a bank misses its step rows (D3). The amplifier uses shielded banks, which cost area.
+     - The shielded quarter-unit bank takes 1281 µm² (primitives' sign-off). Later: area row.
    * - M6
+     - minor
      - The DLL at the SS lock point sits near the VCTRL rail, and a line without a current floor stops at the slowest setting.
      - Replica bias keeps VCTRL off the rails, wide-swing pump, current floor.
      - Later: lock bench at SS and the range benches.
    * - M7
+     - minor
      - Pull-in from the fast rail is 5 to 25 times slower than the loop gain at lock suggests.
      - Size the pump current from the large-signal pull-in at the worst corner.
      - Later: lock_time row.
    * - D1
-     - Dummies with the gate on the off rail and both diffusions on one net extract as devices with two nets. The sign-off LVS drops only devices whose drain, gate and source share one net, so such dummies fail LVS against a schematic of active devices.
-     - The dummy's gate is strapped in Metal1 to its own diffusion. It stays off (Vgs = 0 for either type), and its gate loads the drain it sits on, equally on both sides of a pair.
-     - LVS of every listed primitive in signoff/primitives.toml, and the dummy rule of the layout check.
+     - serious
+     - Dummies with the gate on the off rail extract as devices with two nets, which LVS keeps against a schematic of active devices.
+     - The dummy's gate is strapped to its own diffusion.
+     - LVS of every listed primitive, and the dummy rule of the layout check.
    * - D2
-     - Both rows of the matched pair drawn gates up put a GA track beside the other row's source track, while the outer GB track faced the ring. GA carried 0.25 to 0.85 fF more than GB on the first five pairs, extracted at commit 5cc3e92. On the amplifier's floating inputs (500 fF of coarse DAC) 0.25 fF and a 0.5 V step of the common source give about 0.25 mV, half the offset_systematic row.
-     - The lower row is drawn mirrored, strips facing strips, so each gate has one track beside its own Activ and one at the ring, and the source tracks of the two rows face each other.
-     - The balance rows of GA against GB, with the drains' 0.2 fF limit, on every listed pair.
+     - minor
+     - Both rows of the matched pair drawn gates up put GA beside the other row's source track. GA carried 0.25 to 0.85 fF more than GB, which on the 500 fF coarse DAC is about 0.25 mV.
+     - The lower row is drawn mirrored, so each gate has one track beside its own Activ and one at the ring.
+     - Balance rows of GA against GB on every listed pair.
    * - D3
-     - A bank whose bits share their plates. A unit's bottom-plate parasitic follows its share of the plate's edge, 0.67 fF to VSS for bit 0 against 0.26 fF for bit 6, and a floating unit removes Cu² / (Cu + Cp). Bits then remove different amounts per unit, and the carries to codes 64 and 112 step by -0.6 and 2.1 LSB at tt_27. Wider gaps between the plates of two bits and dummies farther out did not close it.
-     - A plate for every unit inside a VSS Metal5 grid, so every unit has the same parasitic whatever its neighbours' codes. The grounded MIM of a fractional slice is sized as (fraction - 1) (Cu + Cp) from a fit of the shielded slice's parasitic. The shared bank stays in the library for its area, with its step rows out of reach.
-     - The capbank rows on the plain, fractional and coupled shielded banks at nine corners, the shared bank's rows with three recorded attempts, and the fraction test of the generator.
+     - serious
+     - A bank whose bits share their plates. A unit's parasitic follows its share of the plate's edge, so bits remove different amounts per unit and carries step by -0.6 and 2.1 LSB.
+     - A plate for every unit inside a VSS Metal5 grid. The shared bank stays for its area with its step rows out of reach.
+     - Capbank rows at nine corners and the shared bank's three recorded attempts.
    * - D4
-     - The balance measurement summed the diffusions as Magic writes them. The kit recomputes a device written with as=0 from its width and ignores the written ad and pd. Magic puts one drain's end strip on such a dummy and the other drain's on the dummy that carries the net's area, so on three listed pairs the drains differ by 0.21 to 0.36 fF in every simulation while the written values agree within 0.01 fF.
-     - The measurement follows the kit's rule and runs as own rows of the primitives' sign-off, so an unmet pair stands in signoff/pending. The layout is not changed yet. The residue amplifier must draw its pairs so that both drains get the same kind of dummy strip, or count the difference.
-     - Balance tests against the kit's formulas and an ngspice AC run on the same netlist, and the balance rows of every listed pair.
+     - minor
+     - The kit recomputes a device written with as=0 and ignores the written ad and pd, so on three pairs the extracted drains differ by 0.21 to 0.36 fF in every simulation.
+     - The balance measurement follows the kit's rule as an own sign-off row. The amplifier's layout must give both drains the same kind of dummy strip, or count the difference.
+     - Balance rows of every listed pair. Later: offset_systematic row on the extracted amplifier.
+   * - A1
+     - serious
+     - The shielded bank's TopMetal1 sheet adds 28 fF to D after extraction, which its schematic does not have. Sized to centre the schematic's window, no code of the extracted bank reached down to 4.0 at eight corners. Sized without the sheet to centre the extracted window, a probe read 3.80 at code 0 on the schematic at ff_85.
+     - The sizing centres the extracted window, with 5 % below and 12 % above each corner's need as a guard band for the model's error. The schematic carries a 4.3 µm cap_cmim on each D in place of the sheet (fit of five extracted banks), which the layout will not draw.
+     - Sizing tests of the bank's capacitance. Calibration brackets 4.0 at nine corners on the schematic (``gain`` bench). Later: ``gain`` bench on the extracted netlist, where the sizing predicts codes 50 to 97.
+   * - A2
+     - serious
+     - P2's gate to drain overlap keeps coupling D into the output after P2 turns off. The differential output crept by about 1 mV per ns until both D nodes reached VDD, and the first sizes (P2 5.3 µm wide) settled in 3.18 ns at ss_27 against the 3 ns row.
+     - P2 is sized in strong inversion (gm/ID of 7, 2 µm), and the sizing model carries the coupling, so the P3 branch is sized against the real tail.
+     - The model's settling at the first sizes was 3.26 ns against 3.18 ns simulated. Later: ``timing`` bench.
+   * - A3
+     - minor
+     - Calibration that widens its window step by step took 3 to 6 measurements of three codes from the predicted code, about 20 s each on the schematic, for every bench and corner.
+     - The first measurement takes the predicted code and the codes 6 away on each side, so its slope spans more than the uneven steps of the fractional bits. The search then measures, with their neighbours, the code where that slope crosses 4.0 or, once two codes bracket 4.0, the code interpolated between them. Widening remains where a step lands next to a measured code.
+     - Calibration tests of the secant step, of the interpolation, of a curved bank and of the count of measurements. Over every predicted code and boundary of a linear bank the search takes 2 measurements in 97 % of the cases and at most 3.
+   * - A4
+     - minor
+     - The model that sizes the amplifier reads the output common mode 8 % high and the shift for ±50 mV of input common mode 27 % low at tt_27. The shift is the small residue of the input common mode acting on I1, I3 and the cut-off level of D in opposite senses, so a few percent of error in the currents moves it by more than 20 %.
+     - None in the model. The guard band of A1 covers its error on the gain, and the common-mode row is judged by the ``cm`` bench, which reads 4.0 to 9.0 mV on the schematic.
+     - The sizing test of the predicted shift against the bench at tt_27 is kept as an expected failure. The test of the predicted gain passes (4.00 against 4.13 at the predicted code).

@@ -1,7 +1,10 @@
 import argparse
+import pathlib
 import sys
 
 from insetcells import cells
+from insetcells.blocks.residue_amp import bench as residue_amp_bench
+from insetcells.blocks.residue_amp import schematic as residue_amp
 
 
 def build(root, chosen=None):
@@ -17,10 +20,20 @@ def build(root, chosen=None):
     return list(names)
 
 
+def build_blocks(root):
+    """Write the views of the blocks, which have a schematic and no layout yet."""
+    residue_amp.write(root)
+    testbench = pathlib.Path(root) / "benches" / "residue_amp" / "testbench.spice"
+    testbench.parent.mkdir(parents=True, exist_ok=True)
+    residue_amp_bench.netlist_testbench(output=testbench)
+    return [residue_amp.NAME]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m insetcells.build",
-        description="Write the layout, schematic, symbol and netlist of primitives under a build folder.",
+        description="Write the layout, schematic, symbol and netlist of primitives, and the views of the blocks, "
+                    "under a build folder.",
         epilog="examples: 'python -m insetcells.build' builds the sign-off list; "
                "'python -m insetcells.build --out mine diffpair_n_w4_l0p5_f5_d1' builds one cell by name; "
                "'python -m insetcells.build --out mine diffpair kind=nmos w=4 l=0.5 fingers=5' builds one from "
@@ -36,7 +49,9 @@ def main(argv=None):
         else:
             chosen = [cells.from_name(name) for name in args.cells]
         built = build(args.out, chosen)
-    except (RuntimeError, TypeError, ValueError) as error:
+        if not args.cells:
+            built += build_blocks(args.out)
+    except (OSError, RuntimeError, TypeError, ValueError) as error:
         print(f"build failed: {error}", file=sys.stderr)
         return 1
     for name in built:

@@ -1,0 +1,198 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from insetcells import tech
+from insetcells.blocks.residue_amp import bench, gmid, model, schematic, sizing
+from insetcells.primitives import capbank
+
+PARAMETERS = json.loads(schematic.PARAMETERS.read_text())
+PREDICTIONS = PARAMETERS["predictions"]
+TT = model.CORNER["tt_27"]
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return gmid.load()
+
+
+# FINGERS AND WIDTHS
+@pytest.mark.parametrize("width", [2.0, 6.54, 9.6, 13.14, 25.0])
+def test_widths_split_into_even_fingers_on_the_grid(width):
+    snapped = sizing.grid_width(width)
+    count = sizing.fingers(snapped)
+    assert count % 2 == 0
+    assert abs(snapped - width) < count * tech.GRID
+    assert tech.snap(snapped / count) == pytest.approx(snapped / count)
+
+
+# BANK CAPACITANCE, against sums of the kit's 1.5 fF/um2 and 0.04 fF/um
+def test_bank_at_code_zero_is_every_unit_and_the_sheet():
+    bank = capbank.CapBank(unit=1.24, fraction=4, shield=1)
+    unit = 1.5 * 1.24 ** 2 + 0.04 * 4 * 1.24                 # 2.5048 fF
+    units = 1 + 2 + 1 + 2 + 4 + 8 + 16 + 1                   # slices and the spare
+    expected = units * unit + 27.9
+    assert sizing.bank_cap(bank, 0, TT, True, 0.3) * 1e15 == pytest.approx(expected, rel=1e-9)
+    assert sizing.bank_cap(bank, 0, TT, False, 0.3) * 1e15 == pytest.approx(expected, rel=1e-9)
+
+
+def test_one_floating_slice_leaves_its_series_pair():
+    bank = capbank.CapBank(unit=1.24, fraction=4, shield=1)
+    unit = 1.5 * 1.24 ** 2 + 0.04 * 4 * 1.24
+    below = 0.3
+    removed = unit - unit * below / (unit + below)
+    step = sizing.bank_cap(bank, 0, TT, False, below) - sizing.bank_cap(bank, 4, TT, False, below)
+    assert step * 1e15 == pytest.approx(removed, rel=1e-9)
+    extracted = sizing.bank_cap(bank, 0, TT, True, below) - sizing.bank_cap(bank, 4, TT, True, below)
+    assert extracted * 1e15 == pytest.approx(unit ** 2 / (unit + bank.remnant()), rel=1e-9)
+
+
+def test_wcs_scales_the_area_of_every_unit():
+    bank = capbank.CapBank(unit=1.24, fraction=4, shield=1)
+    slow = model.CORNER["ss_27"]
+    low, typical = sizing.bank_cap(bank, 0, slow, False, 0.3), sizing.bank_cap(bank, 0, TT, False, 0.3)
+    area = 35 * 1.5 * 1.24 ** 2 + sizing.sheet(1.24)
+    assert (low - typical) * 1e15 == pytest.approx(0.1 * area, rel=1e-6)
+
+
+# CODE PICK, both orders of unequal distances
+@pytest.mark.parametrize("need, code", [(99.6, 1), (99.4, 2), (100.0, 0), (95.0, 127)])
+def test_pick_takes_the_nearest_code(need, code):
+    codes = np.array([100.0, 99.7, 99.3] + [96.0] * 124 + [95.2])
+    assert sizing.pick(codes, need) == code
+
+
+# GUARD BAND
+def test_margin_just_past_the_window_is_negative():
+    codes = np.linspace(100.0, 50.0, 128)
+    step = 50.0 / 127
+    inside = {"c": (100.0 / (1 + sizing.GUARD_HIGH) - 0.01, {"schematic": codes, "extracted": codes})}
+    outside = {"c": (100.0 / (1 + sizing.GUARD_HIGH) + 0.01, {"schematic": codes, "extracted": codes})}
+    assert 0 < sizing.margins(inside)["extracted"] < 0.1 / step
+    assert -0.1 / step < sizing.margins(outside)["extracted"] < 0
+
+
+# NEEDED CAPACITANCE
+class LinearCore:
+    """A core whose gain is 4.0 at 100 fF and rises 1 % per fF."""
+
+    corner = TT
+
+    def __init__(self, slope=0.04):
+        self.slope = slope
+
+    def simulate(self, cases, stop):
+        vd = np.array([(4.0 + self.slope * (case.cd * 1e15 - 100.0)) * (case.inp - case.inn) for case in cases])
+        return model.Batch(np.zeros(1), vd / 2, -vd / 2, np.zeros(len(cases)))
+
+
+def test_needed_capacitance_on_a_linear_core():
+    assert sizing.needed_cd(LinearCore(), 90e-15) == pytest.approx(100e-15, rel=1e-6)
+
+
+def test_needed_capacitance_out_of_reach_raises():
+    with pytest.raises(sizing.SizingError, match="outside"):
+        sizing.needed_cd(LinearCore(slope=0.0001), 30e-15)
+
+
+# SETTLING
+def waves(difference):
+    count = len(difference)
+    record = np.zeros((count, 1, 10))
+    record[:, 0, 4], record[:, 0, 5] = difference / 2, -difference / 2
+    return model.Batch(np.arange(count) * model.STEP, record[-1, :, 4], record[-1, :, 5], np.zeros(1), record)
+
+
+def test_settle_time_of_an_exponential_by_hand():
+    time = np.arange(4001) * model.STEP
+    difference = 0.05 * (1 - np.exp(-time / 0.5e-9))
+    expected = 0.5e-9 * math.log(0.05 / 0.39e-3)
+    assert model.settle_time(waves(difference)) == pytest.approx(expected, abs=2 * model.STEP)
+
+
+@pytest.mark.parametrize("jump, settled", [(0.38e-3, True), (0.40e-3, False)])
+def test_settle_time_around_its_tolerance(jump, settled):
+    difference = np.full(3000, 0.05)
+    difference[:500] -= jump
+    assert (model.settle_time(waves(difference)) == 0.0) == settled
+
+
+def test_output_still_moving_at_the_end_raises():
+    with pytest.raises(model.ModelError, match="not settled"):
+        model.settle_time(waves(np.linspace(0, 0.05, 1000)))
+
+
+# DEVICE MODEL
+def test_device_reads_the_table_at_its_points(tables):
+    device = model.Device(tables, "pmos", "tt_27", 4.0, 0.3)
+    curve = tables.curve("pmos", "tt_27", 0.3)
+    for index in (4, 8, 12):
+        vgs = curve["vgs"][index]
+        assert device.exact(vgs, 0.6) == pytest.approx(4.0 * curve["id_ua_per_um"][index] * 1e-6, rel=1e-9)
+        assert device.exact(vgs, 0.2) == pytest.approx(4.0 * curve["id_mid_ua_per_um"][index] * 1e-6, rel=1e-9)
+        assert device.current(vgs, 0.05) == pytest.approx(4.0 * curve["id_lin_ua_per_um"][index] * 1e-6, rel=0.02)
+
+
+def test_reversed_device_conducts_back(tables):
+    device = model.Device(tables, "pmos", "tt_27", 2.0, 0.3)
+    forward = device.through(0.0, 1.0, 0.8)
+    assert forward > 0
+    assert device.through(0.0, 0.8, 1.0) == pytest.approx(-forward, rel=1e-12)
+    assert forward == pytest.approx(device.current(1.0, 0.2), rel=1e-12)
+
+
+# PARAMETER SET
+def test_committed_parameter_set_is_complete():
+    schematic.check(PARAMETERS)
+    assert PARAMETERS["note"].startswith(f"Written by {sizing.COMMAND}")
+    assert set(PARAMETERS["predicted_code"]) == {corner.name for corner in model.CORNERS}
+    assert all(0 <= code < 128 for code in PARAMETERS["predicted_code"].values())
+
+
+# PREDICTIONS AGAINST THE BENCH AT TT_27, on the schematic at the predicted code
+@pytest.fixture(scope="module")
+def bench_at_prediction(tmp_path_factory):
+    setup = bench.Setup.from_environment(netlist=None, corner="tt_27",
+                                         folder=str(tmp_path_factory.mktemp("prediction")))
+    if not setup.netlist.is_file():
+        from insetcells.blocks.residue_amp import schematic as block
+        block.write(tmp_path_factory.mktemp("build"))
+        setup.netlist = next(tmp_path_factory.getbasetemp().glob("build*/netlist/residue_amp.spice"))
+    code = PARAMETERS["predicted_code"]["tt_27"]
+    entries = [(code, 12.5, 0.45), (code, -12.5, 0.45), (code, 0.0, 0.45), (code, 0.0, 0.40), (code, 0.0, 0.50)]
+    outputs = bench.simulate(setup, entries, "prediction")
+    common = [value for _, value in outputs]
+    return {"gain": (outputs[0][0] - outputs[1][0]) / 25.0,
+            "cm_shift_mv": max(abs(common[3] - common[2]), abs(common[4] - common[2]))}
+
+
+def test_predicted_gain_agrees_with_the_bench(bench_at_prediction):
+    assert PREDICTIONS["tt_27"]["gain"] == pytest.approx(bench_at_prediction["gain"], rel=0.20)
+
+
+@pytest.mark.xfail(strict=True, reason="the shift is the small residue of the input common mode acting on I1, "
+                                       "I3 and the cut-off level of D in opposite senses, so the model's 3 to 8 % "
+                                       "error in currents and charges moves it by more than 20 %")
+def test_predicted_common_mode_shift_agrees_with_the_bench(bench_at_prediction):
+    assert PREDICTIONS["tt_27"]["cm_shift_mv"] == pytest.approx(bench_at_prediction["cm_shift_mv"], rel=0.20)
+
+
+# STEP OF THE BANK AGAINST CD
+class Stub:
+    def __init__(self, devices):
+        self.c_d_devices = devices
+
+    def core(self, corner):
+        return self
+
+
+@pytest.mark.parametrize("step, within", [(0.0044, True), (0.0046, False)])
+def test_step_share_around_the_rule(step, within):
+    # a window of 127 steps of `step` times 100 fF, with 90 fF needed and 10 fF of devices
+    codes = 100e-15 - np.arange(128) * step * 100e-15
+    found = {"tt_27": (90e-15, {"extracted": codes, "schematic": codes})}
+    share = sizing.step_share(Stub(10e-15), found)
+    assert share == pytest.approx(step, rel=1e-9)
+    assert (share <= sizing.STEP_OF_CD) == within

@@ -2,7 +2,7 @@
 
 insetcells is a Python library that draws layout primitives for IHP SG13G2 (sg13_lv_nmos, sg13_lv_pmos, cap_cmim) with klayout.db. It is meant to build the fully dynamic blocks of a pipelined SAR ADC, the residue amplifier and the DLL that times it, from these primitives. Every cell comes out of code: the layout, the xschem schematic and symbol, the SPICE netlist that xschem writes and the LEF view are generated from one parameter set, and each cell is signed off on its extracted netlist.
 
-Today the primitives are built: the matched differential pair, the guard ring, the current-starved inverter, the cap_cmim unit and the switched capacitor bank. The 61 cells in `signoff/primitives.toml` pass DRC, LVS, extraction and the LEF check in sign-off, and the benches of the pair, the inverter and the bank run on their extracted netlists at the nine corners. CACE datasheets of the primitives are in `doc/datasheets/`. The residue amplifier and the DLL are not built yet. `signoff/pending` lists every item that is still open, including three matched pairs whose extracted drains differ by more than 0.2 fF and the bank whose bits share their plates, whose carry steps miss their rows.
+Today the primitives are built: the matched differential pair, the guard ring, the current-starved inverter, the cap_cmim unit and the switched capacitor bank. The 61 cells in `signoff/primitives.toml` pass DRC, LVS, extraction and the LEF check in sign-off, and the benches of the pair, the inverter and the bank run on their extracted netlists at the nine corners. CACE datasheets of the primitives are in `doc/datasheets/`. The residue amplifier is sized by code from gm/ID tables of the kit's devices, and its schematic, symbol and benches exist. Its layout does not, so `signoff/residue_amp.toml` holds the gain, linearity and common-mode rows to the schematic at nine corners. The DLL is not built yet. `signoff/pending` lists every item that is still open, including the amplifier's offset, timing, energy and model rows, three matched pairs whose extracted drains differ by more than 0.2 fF and the bank whose bits share their plates, whose carry steps miss their rows.
 
 ## Commands
 
@@ -21,6 +21,8 @@ Other targets:
 | `make checks` | runs the layout check on every built GDS |
 | `make cace` | runs the CACE datasheets of the primitives at the typical corner on the extracted netlists and writes them to `build/datasheets/` |
 | `make datasheets` | the same at every sign-off corner, written to `doc/datasheets/` with the command and date of the run |
+| `make tables` | reruns the gm/ID characterisation bench at nine corners and rewrites the committed tables (about 6 s on four cores) |
+| `make sizing` | sizes the residue amplifier from the tables and rewrites its committed parameter set and the sizing report (about 1 minute on four cores) |
 
 The project needs these tools on the machine:
 
@@ -92,6 +94,32 @@ schematic = "mine/netlist/{cell}.spice"
 lef = ["mine/lef/{cell}.lef"]
 ```
 
+## Residue amplifier
+
+The amplifier follows the architecture's plan: P1 on a shared clocked header charges D+ and D-, P3 on a second shared header feeds X of the opposite side, and P2 passes X into the output through the sampling switch until D cuts it off. A quarter-unit shielded cap_cmim bank of 7 bits sits on each D node. The block contains its own CLKA, SMP and RST buffers and a NAND per gain bit, which grounds every slice while CLKA is high.
+
+| port | direction | function |
+| --- | --- | --- |
+| `INP`, `INN` | in | residue from the coarse comparator inputs |
+| `OUTP`, `OUTN` | out | to the fine SAR DAC |
+| `CLKA` | in | high resets D and turns the headers off, low amplifies |
+| `SMP` | in | high closes the sampling switches |
+| `RST` | in | high discharges the outputs |
+| `G0` to `G6` | in | gain code; a set bit floats its slices during amplification, and a higher code lowers the gain |
+| `VDD`, `VSS` | supply | 1.2 V and ground |
+
+`make sizing` derives every width from the gm/ID tables (`insetcells/blocks/residue_amp/gmid_tables.csv`, written by `make tables` from `benches/gmid.sp`) and from the targets of the budget. It checks its choices with a table-based model of the core, and writes the parameter set `insetcells/blocks/residue_amp/residue_amp.json`, which holds the code it predicts at every corner, and the sizing report in `doc/`. `make build` writes the schematic, symbol and netlist from the parameter set.
+
+The benches run the block in one xschem testbench (`benches/residue_amp/testbench.sch`) at the 100 MHz timing of the architecture, with the coarse DAC precharged and then floating, and 200 fF cap_cmim loads. From the command line:
+
+```
+python -m insetcells.calibrate --corner tt_27
+python -m insetcells.blocks.residue_amp.bench linearity --corner ss_85
+python -m insetcells.blocks.residue_amp.bench cm --corner ff_0 --code 40
+```
+
+Calibration starts from the predicted code, searches on the span of the outputs at ±12.5 mV and prints `code`, `gain`, `error_pct` (absolute), `error_signed_pct`, `bracketed` and the fine-stage readout. It exits normally when no code brackets 4.0.
+
 ## Layout
 
 | path | contents |
@@ -104,6 +132,8 @@ lef = ["mine/lef/{cell}.lef"]
 | `insetcells/checks/` | the layout check and the capacitance balance measurement |
 | `insetcells/measure/` | the bank's removal reader and the stage delay reader that the benches run |
 | `insetcells/datasheet.py` | runs the CACE datasheets on the extracted netlists and writes them |
+| `insetcells/blocks/residue_amp/` | the amplifier's gm/ID tables, model, sizing, parameter set, schematic generator and benches |
+| `insetcells/calibrate.py` | the gain calibration of the amplifier |
 | `benches/` | ngspice decks of the own sign-off rows |
 | `cace/` | CACE datasheets, templates and scripts of the primitives |
 | `signoff/` | sign-off configurations, the copies of the locked limits and the pending list |
