@@ -28,12 +28,12 @@ Severity is *serious* where the case breaks a binding row or the function, and *
      - serious
      - Amplification time at SS with a gain of 4.0. The probe devices need about 3.7 ns once the wcs load, the CLKA buffer and the P2 turn-off tail are counted.
      - The sizing scales the P3 branch until its model meets 2.4 ns at ss_27 with the gain at 4.0. The model starts the core at the CLKA buffer's delay and counts the tail that P2's drain overlap couples into the output (A2).
-     - The sizing predicts 2.34, 2.41 and 2.64 ns at ss_0, ss_27 and ss_85. Later: ``timing`` bench at the SS corners and the test of the predicted time at ss_27.
+     - The sizing predicts 2.34, 2.41 and 2.64 ns at ss_0, ss_27 and ss_85, and the sizing test holds the prediction at ss_27 to the ``timing`` bench at the same code within 20 %. ``timing`` bench at the SS corners (results in the amplifier's design note).
    * - R4
      - serious
      - P3 narrowed to a quarter keeps its gm/I, so the common-mode shift at the calibrated code can fall and the planted fault escape the cm_shift row.
      - The sizing computes the shift with P3 at a quarter at the code calibration would pick. With the fault the gain falls to 1.9 to 2.2 at code 0, so calibration stops at code 0, and there the model's shift is 5.3 to 6.6 mV, under the 20 mV row. A second fault entry holds the patch to the gain row. Nothing is weakened to catch it.
-     - Sizing report. Later: schematic run of the fault at nine corners and both fault entries in the amplifier's configuration.
+     - The fault ran on the schematic at nine corners at the 100 MHz timing, with the ``gain`` and ``cm`` benches. The gain fell to 1.91 to 2.22 at code 0 (error 44 to 52 %), so the entry held to gain_error catches it. The common-mode shift there was 4.9 to 8.8 mV, under the 20 mV row, so the entry held to cm_shift does not, as R4 expected. That entry stays in signoff/pending with this analysis, and neither P3 nor the bench was changed.
    * - R5
      - serious
      - DLL reset released 4.5 ns after a rising reference edge. The detector pairs each reference edge with the next cycle's tap edge and holds VCTRL at the fast rail.
@@ -57,8 +57,8 @@ Severity is *serious* where the case breaks a binding row or the function, and *
    * - R9
      - serious
      - About 5500 amplifications in 3600 core-seconds, and no extracted transient timed yet.
-     - Calibration starts from the code the sizing predicts and takes a secant step from the measured slope (A3), and every bench puts all its inputs and codes into one transient.
-     - One amplification of the schematic takes about 2.7 s on one thread. The closing note of each amplifier issue gives the sign-off time on two cores. Later: an extracted transient.
+     - Calibration starts from the code the sizing predicts and takes a secant step from the measured slope (A3). The benches of a corner share one calibration, the offset samples run at the predicted code, and every bench puts all its inputs and codes into one transient. The step control of the benches is 1.5 times faster than a fixed 10 ps step and closer to a 2.5 ps run.
+     - One amplification of the schematic takes about 2.5 s of one thread at tt_27 with the benches' step control, and each transient adds about 2 s. Alone on two cores, the amplifier's sign-off took 22 min 56 s (spec 1096 s, faults 279 s) before the benches shared their calibration, with 226 transients for the rows (gain 25, linearity 34, offset 89, cm 34, timing 10, energy 34) and 45 for the two fault entries. signoff runs the 40 offset seeds at tt_0 only. The closing note of each amplifier issue gives the CI time. Later: an extracted transient.
    * - S1
      - serious
      - Error figures with only a maximum pass however far low they are. A bank that reaches only 3.4 at SS prints -15 %, and the same holds for a DLL locked at 4.5 ns and a model with half the real time.
@@ -78,12 +78,12 @@ Severity is *serious* where the case breaks a binding row or the function, and *
      - serious
      - The offset sigma binds at FF and SS, where I/gm is larger, but mismatch runs only at the typical corners.
      - The 40 seeds also run at the worst FF and SS corners as the project's own rows, and at all nine corners before a release.
-     - Later, with the offset bench.
+     - Not in CI yet, because the 80 extra runs do not fit the budget (R9). A run of 40 seeds outside CI (``signoff sim signoff/residue_amp.toml offset --corner ff_85,ss_0 --samples 40 --schematic``) read 2.67 mV at ff_85 and 1.87 mV at ss_0. Later: own rows at FF and SS.
    * - M1
      - minor
      - A timing bench with a running CLKA. CLKA rises at 5 ns, P2 turns back on and the X nodes dump about 4 fC into each output.
      - Hold CLKA and RST low through the window.
-     - Later: ``timing`` bench.
+     - The ``timing`` bench holds SMP high and CLKA and RST low for 12 ns after the falling CLKA.
    * - M2
      - minor
      - A capbank without a ring fails the layout check, and a MIM inside PWell block extracts as cap_rfcmim.
@@ -93,12 +93,12 @@ Severity is *serious* where the case breaks a binding row or the function, and *
      - minor
      - The offset budget left out length mismatch, factuo and the P2 cut-off, about 2.5 mV in all at the probe sizes.
      - P1 and P3 are 0.3 µm long, so the 2 nm length spread is 0.67 % of their current. The sizing predicts sigma from every threshold, current-factor and length term of P1, P3 and P2 through the model.
-     - The sizing predicts 1.84 to 2.08 mV at tt_0, tt_27, ff_85 and ss_85, with P1 giving 1.35 to 1.42 mV, P2 1.04 to 1.32 mV and P3 0.69 to 0.76 mV. Later: ``offset`` bench.
+     - The sizing predicts 1.84 to 2.08 mV at tt_0, tt_27, ff_85 and ss_85, with P1 giving 1.35 to 1.42 mV, P2 1.04 to 1.32 mV and P3 0.69 to 0.76 mV. The ``offset`` bench runs 40 seeds at the three TT corners in CI (results in the amplifier's design note).
    * - M4
      - minor
      - Energy of about 0.9 to 0.95 pJ at ff_85 once buffers, headers and bank gates count.
      - The sized core needs only 84 to 105 fF on D, well below the 180 fF of the architecture's probe.
-     - The sizing predicts 0.57 to 0.64 pJ with the clock nets and bank gates. Later: ``energy`` bench.
+     - The sizing predicts 0.57 to 0.64 pJ with the clock nets and bank gates, and the sizing test holds the prediction at ff_85 to the ``energy`` bench at the same code within 20 %. ``energy`` bench at nine corners (results in the amplifier's design note).
    * - M5
      - minor
      - Units with a Metal5 island each put the two banks at about 2600 µm².
@@ -147,7 +147,7 @@ Severity is *serious* where the case breaks a binding row or the function, and *
    * - A3
      - minor
      - Calibration that widens its window step by step took 3 to 6 measurements of three codes from the predicted code, about 20 s each on the schematic, for every bench and corner.
-     - The first measurement takes the predicted code and the codes 6 away on each side, so its slope spans more than the uneven steps of the fractional bits. The search then measures, with their neighbours, the code where that slope crosses 4.0 or, once two codes bracket 4.0, the code interpolated between them. Widening remains where a step lands next to a measured code.
+     - The first measurement takes the two codes 6 away on each side of the predicted one, so its slope spans more than the uneven steps of the fractional bits. The search then measures the two codes around the point where that slope crosses 4.0 or, once two codes bracket 4.0, around the point interpolated between them. Each measurement holds two codes, four amplifications behind one warm-up. Widening remains where a step lands next to a measured code.
      - Calibration tests of the secant step, of the interpolation, of a curved bank and of the count of measurements. Over every predicted code and boundary of a linear bank the search takes 2 measurements in 97 % of the cases and at most 3.
    * - A4
      - minor

@@ -8,9 +8,9 @@ TARGET = 4.0            # fine full scale over the coarse LSB
 INPUT_MV = 12.5         # half a coarse LSB
 FINE_BITS = 7
 FINE_SPAN_MV = 100.0    # differential full scale of the fine stage
-PER_CALL = 3            # most codes asked for in one measurement
-SPREAD = 6              # codes on each side of the predicted one in the first measurement, so the
-                        # slope spans more than the uneven steps of the fractional bits
+PER_CALL = 2            # most codes asked for in one measurement
+SPREAD = 6              # the first measurement takes the codes this far on each side of the predicted
+                        # one, so its slope spans more than the uneven steps of the fractional bits
 
 
 class CalibrationError(Exception):
@@ -84,10 +84,10 @@ def _next(gains, target, top):
         if width == 1:
             return _nearest((low, high), gains, target), True, []
 
-        # Interpolate inside the bracket and measure the code there and its neighbours
-        estimate = round(low + (target - gains[low]) * width / (gains[high] - gains[low]))
-        inside = {estimate - 1, estimate, estimate + 1}
-        return None, None, sorted(code for code in inside if low < code < high)
+        # Interpolate inside the bracket and measure the two codes around the crossing
+        crossing = low + (target - gains[low]) * width / (gains[high] - gains[low])
+        below = math.floor(crossing)
+        return None, None, sorted(code for code in (below, below + 1) if low < code < high)
 
     # Sense of the bank
     first, last = gains[measured[0]], gains[measured[-1]]
@@ -104,17 +104,17 @@ def _next(gains, target, top):
         return end, False, []
     near = measured[-1] if direction > 0 else measured[0]
     slope = (last - first) / (measured[-1] - measured[0])
-    estimate = round(near + (target - gains[near]) / slope)
-    if (estimate - end) * direction >= 0:
+    crossing = near + (target - gains[near]) / slope
+    if (crossing - end) * direction >= 0:
         return None, None, [end]
-    if abs(estimate - near) > 1:
-        window = {estimate - 1, estimate, estimate + 1}
-        return None, None, sorted(code for code in window if (code - near) * direction > 0
+    if abs(crossing - near) > 2:
+        below = math.floor(crossing)
+        return None, None, sorted(code for code in (below, below + 1) if (code - near) * direction > 0
                                   and (end - code) * direction >= 0)
 
     # Widening window, where the secant lands next to the measured codes. The end code goes
     # into the same call, so a bank that cannot reach the target is known after two calls.
-    window = {near + step * direction for step in (2, 4)}
+    window = {near + 2 * direction}
     return None, None, sorted({code for code in window if (code - near) * (end - code) > 0} | {end})
 
 
@@ -130,7 +130,7 @@ def search(measure, predicted, bits=7, target=TARGET, input_mv=INPUT_MV, max_cal
         raise ValueError(f"target {target!r} and input {input_mv!r} mV must be positive")
 
     table, gains = {}, {}
-    codes = sorted({min(max(code, 0), top) for code in (predicted - SPREAD, predicted, predicted + SPREAD)})
+    codes = sorted({min(max(code, 0), top) for code in (predicted - SPREAD, predicted + SPREAD)})
     calls = 0
     while True:
         if calls == max_calls:

@@ -50,7 +50,7 @@ def test_bracket_pick_at_3p95_reads_minus_1p25():
     measure = block(4.06 + 0.11 * 40, 0.11)
     result = search(measure, predicted=40)
     assert (result.code, result.bracketed, result.calls) == (41, True, 2)
-    assert measure.calls == [[34, 40, 46], [41, 42]]
+    assert measure.calls == [[34, 46], [40, 41]]
     lines = figures(report(result))
     assert (lines["gain"], lines["error_pct"], lines["error_signed_pct"]) == ("3.9500", "1.2500", "-1.2500")
 
@@ -78,7 +78,7 @@ def test_code_exactly_at_target_ends_the_search():
     measure = block(4.0 + 0.03125 * 63, 0.03125)
     result = search(measure, predicted=60)
     assert (result.code, result.gain, result.error_signed_pct, result.calls) == (63, 4.0, 0.0, 2)
-    assert measure.calls[1] == [62, 63, 64]
+    assert measure.calls[1] == [63, 64]
 
 
 def test_bank_stepping_back_at_the_carry_still_brackets():
@@ -111,14 +111,14 @@ def test_predicted_code_holds_the_boundary():
     measure = block(through(63, 0.2, 0.013), 0.013)
     result = search(measure, predicted=63)
     assert (result.code, result.calls) == (63, 2)
-    assert measure.calls == [[57, 63, 69], [64]]
+    assert measure.calls == [[57, 69], [63, 64]]
 
 
 def test_far_prediction_takes_one_secant_step():
     measure = block(through(100, 0.2, 0.01), 0.01)
     result = search(measure, predicted=10, max_calls=2)
     assert (result.code, result.bracketed, result.calls) == (100, True, 2)
-    assert measure.calls == [[4, 10, 16], [99, 100, 101]]
+    assert measure.calls == [[4, 16], [100, 101]]
 
 
 def test_curved_bank_needs_more_secant_steps():
@@ -160,7 +160,7 @@ def test_no_bracket_returns_the_nearest_end(g0, slope, code):
 def test_flat_bank_measures_both_ends():
     measure = block(3.0, 0.0)
     result = search(measure, predicted=64)
-    assert measure.calls == [[58, 64, 70], [0, 127]]
+    assert measure.calls == [[58, 70], [0, 127]]
     assert (result.code, result.bracketed) == (0, False)
 
 

@@ -344,3 +344,53 @@ def test_linearity_on_the_stand_in_block(tmp_path):
     assert 0 <= found["inl_mv"] < 0.1
     assert (tmp_path / "linearity_1" / "bench.sp").read_text().startswith("residue_amp linearity bench")
     assert (tmp_path / "linearity_1" / ".spiceinit").is_file()
+
+
+# CALIBRATION KEPT FOR THE OTHER BENCHES
+def test_second_bench_reads_the_kept_calibration(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(bench, "simulate", fake_block(4.0, calls))
+    setup = bench.Setup(netlist=STANDIN, folder=tmp_path, corner="tt_27")
+    first = bench.calibrated(setup, out=lambda line: None)
+    count = len(calls)
+    notes = []
+    second = bench.calibrated(setup, out=notes.append)
+    assert len(calls) == count
+    assert (second.code, second.gain, second.table) == (first.code, first.gain, first.table)
+    assert notes and notes[0].startswith("note: calibration read from")
+
+
+def test_other_corner_or_header_calibrates_again(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "simulate", fake_block(4.0))
+    typical = bench.Setup(netlist=STANDIN, folder=tmp_path, corner="tt_27")
+    slow = bench.Setup(netlist=STANDIN, folder=tmp_path, corner="ss_85")
+    assert bench.calibration_file(typical) != bench.calibration_file(slow)
+    seeded = tmp_path / "header.spice"
+    seeded.write_text(bench.header("tt_27").replace("seed=1", "seed=2"))
+    assert bench.calibration_file(bench.Setup(netlist=STANDIN, folder=tmp_path, corner="tt_27", header=seeded)) \
+        != bench.calibration_file(typical)
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"code": 3}', '{"code": 3, "gain": 4, "error_signed_pct": 0, '
+                                                        '"calls": 1, "bracketed": true, "table": {"5": [50, -50]}}'])
+def test_garbled_kept_calibration_is_measured_again(monkeypatch, tmp_path, text):
+    calls = []
+    monkeypatch.setattr(bench, "simulate", fake_block(4.0, calls))
+    setup = bench.Setup(netlist=STANDIN, folder=tmp_path, corner="tt_27")
+    path = bench.calibration_file(setup)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    bench.calibrated(setup, out=lambda line: None)
+    assert calls
+
+
+def test_netlists_that_differ_in_comments_share_a_calibration(tmp_path):
+    named = []
+    for bench_name in ("gain", "cm"):
+        copy = tmp_path / f"{bench_name}.spice"
+        copy.write_text(f"* The cells of bench {bench_name}\n" + STANDIN.read_text())
+        named.append(bench.calibration_file(bench.Setup(netlist=copy, folder=tmp_path, corner="tt_27")))
+    assert named[0] == named[1]
+    changed = tmp_path / "changed.spice"
+    changed.write_text(STANDIN.read_text().replace("w=", "w=1", 1))
+    assert bench.calibration_file(bench.Setup(netlist=changed, folder=tmp_path, corner="tt_27")) != named[0]

@@ -154,12 +154,8 @@ def test_committed_parameter_set_is_complete():
 # PREDICTIONS AGAINST THE BENCH AT TT_27, on the schematic at the predicted code
 @pytest.fixture(scope="module")
 def bench_at_prediction(tmp_path_factory):
-    setup = bench.Setup.from_environment(netlist=None, corner="tt_27",
-                                         folder=str(tmp_path_factory.mktemp("prediction")))
-    if not setup.netlist.is_file():
-        from insetcells.blocks.residue_amp import schematic as block
-        block.write(tmp_path_factory.mktemp("build"))
-        setup.netlist = next(tmp_path_factory.getbasetemp().glob("build*/netlist/residue_amp.spice"))
+    setup = bench.Setup(netlist=block_netlist(tmp_path_factory), folder=tmp_path_factory.mktemp("prediction"),
+                        corner="tt_27")
     code = PARAMETERS["predicted_code"]["tt_27"]
     entries = [(code, 12.5, 0.45), (code, -12.5, 0.45), (code, 0.0, 0.45), (code, 0.0, 0.40), (code, 0.0, 0.50)]
     outputs = bench.simulate(setup, entries, "prediction")
@@ -170,6 +166,28 @@ def bench_at_prediction(tmp_path_factory):
 
 def test_predicted_gain_agrees_with_the_bench(bench_at_prediction):
     assert PREDICTIONS["tt_27"]["gain"] == pytest.approx(bench_at_prediction["gain"], rel=0.20)
+
+
+def block_netlist(tmp_path_factory):
+    netlist = bench.SCHEMATIC_NETLIST
+    if netlist.is_file():
+        return netlist
+    folder = tmp_path_factory.mktemp("block")
+    return schematic.write(folder, PARAMETERS)["netlist"]
+
+
+def test_predicted_time_at_ss_27_agrees_with_the_bench(tmp_path_factory):
+    setup = bench.Setup(netlist=block_netlist(tmp_path_factory), folder=tmp_path_factory.mktemp("timing"),
+                        corner="ss_27")
+    measured = bench.timing(setup, PARAMETERS["predicted_code"]["ss_27"])
+    assert PREDICTIONS["ss_27"]["t_amp_ns"] == pytest.approx(measured["t_amp_ns"], rel=0.20)
+
+
+def test_predicted_energy_at_ff_85_agrees_with_the_bench(tmp_path_factory):
+    setup = bench.Setup(netlist=block_netlist(tmp_path_factory), folder=tmp_path_factory.mktemp("energy"),
+                        corner="ff_85")
+    measured = bench.energy(setup, PARAMETERS["predicted_code"]["ff_85"])
+    assert PREDICTIONS["ff_85"]["energy_pj"] == pytest.approx(measured["e_amp_pj"], rel=0.20)
 
 
 @pytest.mark.xfail(strict=True, reason="the shift is the small residue of the input common mode acting on I1, "

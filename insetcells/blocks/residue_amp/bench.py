@@ -1,4 +1,6 @@
 import argparse
+import bisect
+import hashlib
 import json
 import math
 import os
@@ -19,6 +21,7 @@ BENCHES = ROOT / "benches" / "residue_amp"
 TESTBENCH = BENCHES / "testbench.sch"
 TESTBENCH_NETLIST = BENCHES / "testbench.spice"
 SCHEMATIC_NETLIST = ROOT / "build" / "netlist" / "residue_amp.spice"
+CALIBRATIONS = ROOT / "build" / "calibration"
 COMMAND = "python -m insetcells.blocks.residue_amp.bench"
 KIT = "ihp-sg13g2"
 
@@ -35,6 +38,13 @@ RESET_FALL = 9.5
 PRECHARGE_OPEN = 9.7
 STEP = 0.01
 
+# The default step control lets the outputs drift by millivolts once the step may grow, and a
+# fixed 10 ps step spends most points on quiet phases yet misses the common mode by 0.2 mV at
+# tt_27. A tight charge tolerance with a 50 ps ceiling put the points at the edges and read
+# every output within 0.01 mV of a 2.5 ps run, 1.5 times faster.
+LARGEST_STEP = 0.05
+OPTIONS = ".option chgtol=1e-17 trtol=1"
+
 INPUT_MV = calibrate.INPUT_MV
 CM_STEP_V = 0.05
 LINEARITY_POINTS = 21
@@ -43,6 +53,15 @@ DEFAULT_CODE = 64
 BITS = schematic.BITS
 PORTS = [port.name for port in schematic.PORTS]
 CAP_CORNERS = {"tt": "typ", "ff": "bcs", "ss": "wcs"}
+
+# TIMING AND ENERGY
+CROSSING = EDGE / 2     # 50 % point of a source edge
+BAND_MV = 0.39          # half a fine-stage LSB
+FINAL = 10.0            # reference value this long after the CLKA crossing
+WINDOW = 12.0           # written after the crossing
+SETTLED_BEFORE_END = 2.0
+ENERGY_INPUTS_MV = (-INPUT_MV, 0.0, INPUT_MV)
+WAVEFORM = "waveform.txt"
 
 
 class BenchError(RuntimeError):
@@ -112,27 +131,31 @@ def _source(name, net, points):
     return "\n".join(lines)
 
 
-def periods(entries, vdd="{vdd}"):
+def periods(entries, vdd="{vdd}", stop=None, hold=False):
     """Stimulus file for the periods (code, vin_mv, vcm_v), behind one warm-up period.
 
-    The warm-up repeats the first period. `vdd` is the high level of every logic source.
+    The warm-up repeats the first period. `vdd` is the high level of every logic source. The
+    stimulus ends at `stop` (default: as the last hold ends). With `hold`, the last period keeps
+    CLKA and RST low, SMP high and the precharge switch open from its CLKA fall to the end.
     """
     entries = _check(entries)
     full = [entries[0]] + entries
     count = len(full)
-    stop = stop_time(count - 1)
+    stop = stop_time(count - 1) if stop is None else stop
     high, low = vdd, "0"
 
     # CLOCKS
-    clka = _waveform(high, [change for index in range(count) for change in
-                            ((start(index), low), (start(index) + CLKA_RISE, high))], stop)
-    smp = _waveform(high, [change for index in range(count) for change in
-                           ((start(index) + SMP_FALL, low), (start(index) + RESET_RISE, high))], stop)
-    rst = _waveform(high, [change for index in range(count) for change in
-                           ((start(index) + RESET_FALL - PERIOD, low), (start(index) + RESET_RISE, high))], stop)
-    precharge = _waveform(high, [change for index in range(count) for change in
-                                 ((start(index) + PRECHARGE_OPEN - PERIOD, low),
-                                  (start(index) + RESET_RISE, high))], stop)
+    # Edges of the period after the last one are listed too, so a stimulus that runs on to
+    # the next CLKA fall resets the outputs and opens the precharge switch as usual.
+    def edges(first, second):
+        return [change for index in range(count + 1) for change in
+                ((start(index) + first[0], first[1]), (start(index) + second[0], second[1]))
+                if not (hold and change[0] > start(count - 1))]
+
+    clka = _waveform(high, edges((0.0, low), (CLKA_RISE, high)), stop)
+    smp = _waveform(high, edges((SMP_FALL, low), (RESET_RISE, high)), stop)
+    rst = _waveform(high, edges((RESET_FALL - PERIOD, low), (RESET_RISE, high)), stop)
+    precharge = _waveform(high, edges((PRECHARGE_OPEN - PERIOD, low), (RESET_RISE, high)), stop)
 
     # INPUTS AND CODE, changed while CLKA is high and the precharge switch is open
     def held(level):
@@ -204,15 +227,53 @@ def header(corner, vdd=1.2):
     ]) + "\n"
 
 
+def check_supply(body):
+    """Refuse a testbench whose VDD net reaches anything but the block and the VVDD source."""
+    joined = re.sub(r"\n\+", " ", body)
+    sources = 0
+    for line in joined.splitlines():
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")) or words[0].lower() == "xdut":
+            continue
+        if words[0].lower() == "vvdd":
+            if [word.upper() for word in words[1:3]] != ["VDD", "0"]:
+                raise BenchError(f"VVDD does not drive VDD against ground: {line.strip()}")
+            sources += 1
+        elif "VDD" in (word.upper() for word in words[1:]):
+            raise BenchError(f"{words[0]} is on the VDD net, so the supply energy would count it")
+    if sources != 1:
+        raise BenchError(f"the testbench has {sources} VVDD sources, not one")
+    return body
+
+
+def control_deck(title, includes, body, stop, commands):
+    """Deck that runs one transient to `stop` ns on one thread, then the control commands."""
+    lines = [title, *(f".include {path}" for path in includes), "", body, "",
+             f".tran {_ns(STEP)} {_ns(stop)} 0 {_ns(LARGEST_STEP)}", OPTIONS, "",
+             ".control", "set num_threads=1", "run",
+             *commands, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def deck(title, header_path, netlist_path, body, count):
-    lines = [title, f".include {header_path}", f".include {netlist_path}", "", body, "",
-             f".tran {_ns(STEP)} {_ns(stop_time(count))}", "", ".control", "set num_threads=1", "run"]
+    commands = []
     for index in range(count):
         at = _ns(sample_time(index))
-        lines.append(f"meas tran outp_{index} find v(outp) at={at}")
-        lines.append(f"meas tran outn_{index} find v(outn) at={at}")
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        commands.append(f"meas tran outp_{index} find v(outp) at={at}")
+        commands.append(f"meas tran outn_{index} find v(outn) at={at}")
+    return control_deck(title, [header_path, netlist_path], body, stop_time(count), commands)
+
+
+def waveform_commands(name=WAVEFORM):
+    """Output waveforms resampled at the transient step, one time column and a header line."""
+    return ["linearize v(outp) v(outn)", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name} v(outp) v(outn)"]
+
+
+def charge_measures(windows):
+    """Integral of i(VVDD) over each window (begin, end) in ns, as q_0, q_1 and so on."""
+    return [f"meas tran q_{index} integ i(vvdd) from={_ns(begin)} to={_ns(end)}"
+            for index, (begin, end) in enumerate(windows)]
 
 
 # LOG
@@ -246,6 +307,51 @@ def read_log(text, expected):
         raise BenchError(f"the log has no line for {', '.join(missing[:4])}"
                          + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
     return found
+
+
+def supply_energies(text, windows, vdd):
+    """Energy in pJ that the VDD source delivers over each window (begin, end) in ns."""
+    values = read_log(text, [f"q_{index}" for index in range(len(windows))])
+
+    # ngspice clips an integral at the end of the transient without a word and prints nan
+    # for a start beyond it, so the limits it prints are held to the windows asked for.
+    for index, (begin, end) in enumerate(windows):
+        pattern = rf"^\s*q_{index}\s*=\s*\S+\s+from=\s*(\S+)\s+to=\s*(\S+)\s*$"
+        match = re.search(pattern, text, re.MULTILINE)
+        try:
+            limits = [float(word) * 1e9 for word in match.groups()] if match else None
+        except ValueError:
+            limits = None
+        if limits is None or not (abs(limits[0] - begin) < 1e-3 and abs(limits[1] - end) < 1e-3):
+            raise BenchError(f"q_{index} is not integrated from {begin:g} to {end:g} ns"
+                             + (f" but from {limits[0]:g} to {limits[1]:g} ns" if limits else ""))
+
+    # i(VVDD) flows into the positive node of the source, so the delivered charge is -q
+    return [-vdd * values[f"q_{index}"] * 1e12 for index in range(len(windows))]
+
+
+def read_waveform(path):
+    """(ns, differential mV) pairs from a wrdata file of v(outp) and v(outn)."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"no waveform at {path}")
+    lines = path.read_text().rstrip().splitlines()
+    if not lines or [word.lower() for word in lines[0].split()] != ["time", "v(outp)", "v(outn)"]:
+        raise BenchError(f"{path}: the first line is not the header time v(outp) v(outn)")
+    samples = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            time, positive, negative = (float(word) for word in line.split())
+        except ValueError:
+            raise BenchError(f"{path} line {number}: cannot read {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in (time, positive, negative)):
+            raise BenchError(f"{path} line {number}: a value is not finite")
+        if samples and time * 1e9 <= samples[-1][0]:
+            raise BenchError(f"{path} line {number}: time does not increase")
+        samples.append((time * 1e9, 1000 * (positive - negative)))
+    if len(samples) < 2:
+        raise BenchError(f"{path} holds fewer than two samples")
+    return samples
 
 
 # RUNS
@@ -297,10 +403,8 @@ def ngspice(folder, deck_name="bench.sp", log_name="bench.log"):
     return text
 
 
-def simulate(setup, entries, tag):
-    """Differential and common-mode output in mV of every period after the warm-up."""
-    entries = _check(entries)
-    check_netlist(setup.netlist)
+def _run_folder(setup, tag):
+    """New run folder for the tag and the corner header that its deck includes."""
     setup.runs.append(tag)
     folder = setup.folder / f"{tag}_{len(setup.runs)}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -308,9 +412,17 @@ def simulate(setup, entries, tag):
     if header_path is None:
         header_path = folder / "header.spice"
         header_path.write_text(header(setup.corner, setup.vdd))
+    return folder, pathlib.Path(header_path).resolve()
+
+
+def simulate(setup, entries, tag):
+    """Differential and common-mode output in mV of every period after the warm-up."""
+    entries = _check(entries)
+    check_netlist(setup.netlist)
+    folder, header_path = _run_folder(setup, tag)
     (folder / "stimulus.spice").write_text(periods(entries))
     title = f"residue_amp {tag} bench, {len(entries)} periods at {setup.corner}"
-    (folder / "bench.sp").write_text(deck(title, pathlib.Path(header_path).resolve(), setup.netlist.resolve(),
+    (folder / "bench.sp").write_text(deck(title, header_path, setup.netlist.resolve(),
                                           testbench_body(setup.testbench), len(entries)))
     values = read_log(ngspice(folder), names(len(entries)))
     outputs = []
@@ -357,6 +469,65 @@ def shift(vocm_mv, vocm_low_mv, vocm_high_mv):
             "vocm_mv": vocm_mv}
 
 
+def _at(samples, time):
+    times = [sample[0] for sample in samples]
+    index = bisect.bisect_left(times, time)
+    if index == 0:
+        return samples[0][1]
+    (t1, v1), (t2, v2) = samples[index - 1], samples[index]
+    return v1 + (v2 - v1) * (time - t1) / (t2 - t1)
+
+
+def settling(samples, crossing, band_mv=BAND_MV, final=FINAL, window=WINDOW):
+    """Time in ns from the crossing until the output stays within band_mv of its value `final` ns later.
+
+    The scan runs backwards from the end of the waveform, so an excursion after a quiet
+    stretch sets the time.
+    """
+    first, last = samples[0][0], samples[-1][0]
+    if first > crossing or last < crossing + window - STEP / 2:
+        raise BenchError(f"the waveform covers {first:.3f} to {last:.3f} ns, "
+                         f"not {crossing:.3f} to {crossing + window:.3f} ns")
+    reference = _at(samples, crossing + final)
+
+    outside = None
+    for index in range(len(samples) - 1, -1, -1):
+        time, value = samples[index]
+        if time < crossing:
+            break
+        if abs(value - reference) > band_mv:
+            outside = index
+            break
+    if outside is None:
+        raise BenchError(f"the output stays within {band_mv} mV of {reference:.3f} mV from the CLKA fall, "
+                         f"so there is no amplification to time")
+    if outside == len(samples) - 1:
+        raise BenchError(f"the output is {samples[-1][1] - reference:+.3f} mV from its value "
+                         f"{final:g} ns after the CLKA fall at the end of the waveform")
+
+    # band crossing between the last sample outside and the first inside
+    (t1, v1), (t2, v2) = samples[outside], samples[outside + 1]
+    level = reference + math.copysign(band_mv, v1 - reference)
+    settled = t1 + (level - v1) * (t2 - t1) / (v2 - v1)
+    if settled > last - SETTLED_BEFORE_END:
+        raise BenchError(f"the output settles {settled - crossing:.3f} ns after the CLKA fall, less than "
+                         f"{SETTLED_BEFORE_END:g} ns before the end of the waveform at {last - crossing:.3f} ns")
+    return {"t_amp_ns": settled - crossing, "final_mv": reference}
+
+
+def energy_figures(energies_pj):
+    """Largest supply energy of the periods at -12.5, 0 and +12.5 mV, all in pJ."""
+    if len(energies_pj) != len(ENERGY_INPUTS_MV):
+        raise ValueError(f"{len(energies_pj)} energies, expected {len(ENERGY_INPUTS_MV)}")
+    for value in energies_pj:
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"a period's supply energy is {value} pJ; the supply must deliver energy")
+    worst = max(range(len(energies_pj)), key=lambda index: (energies_pj[index], -index))
+    negative, zero, positive = energies_pj
+    return {"e_amp_pj": energies_pj[worst], "e_neg_pj": negative, "e_zero_pj": zero, "e_pos_pj": positive,
+            "e_amp_at_mv": ENERGY_INPUTS_MV[worst]}
+
+
 def linearity(setup, code, points=LINEARITY_POINTS):
     inputs = [-INPUT_MV + 2 * INPUT_MV * index / (points - 1) for index in range(points)]
     outputs = simulate(setup, [(code, vin, setup.vcm_in) for vin in inputs], "linearity")
@@ -368,6 +539,41 @@ def cm(setup, code):
     outputs = simulate(setup, [(code, 0.0, level) for level in levels], "cm")
     return {"code": code, **shift(*(common for _, common in outputs)),
             "vod_mv": outputs[0][0]}
+
+
+def timing(setup, code):
+    """One amplification at +12.5 mV, held with CLKA and RST low and SMP high to the end."""
+    entries = _check([(code, INPUT_MV, setup.vcm_in)])
+    check_netlist(setup.netlist)
+    body = testbench_body(setup.testbench)
+    folder, header_path = _run_folder(setup, "timing")
+    crossing = start(1) + CROSSING
+    stop = start(1) + EDGE + WINDOW
+    (folder / "stimulus.spice").write_text(periods(entries, stop=stop, hold=True))
+    title = f"residue_amp timing bench, one held amplification at {setup.corner}"
+    (folder / "bench.sp").write_text(control_deck(title, [header_path, setup.netlist.resolve()], body, stop,
+                                                  waveform_commands()))
+
+    # A waveform left by an earlier run in the same folder must not be read.
+    (folder / WAVEFORM).unlink(missing_ok=True)
+    read_log(ngspice(folder), [])
+    return {"code": code, **settling(read_waveform(folder / WAVEFORM), crossing)}
+
+
+def energy(setup, code):
+    """Supply energy of one period at each energy input, from its CLKA fall to the next."""
+    entries = _check([(code, vin, setup.vcm_in) for vin in ENERGY_INPUTS_MV])
+    check_netlist(setup.netlist)
+    body = check_supply(testbench_body(setup.testbench))
+    folder, header_path = _run_folder(setup, "energy")
+    count = len(entries)
+    stop = start(count + 1)
+    windows = [(start(index + 1), start(index + 2)) for index in range(count)]
+    (folder / "stimulus.spice").write_text(periods(entries, stop=stop))
+    title = f"residue_amp energy bench, {count} periods at {setup.corner}"
+    (folder / "bench.sp").write_text(control_deck(title, [header_path, setup.netlist.resolve()], body, stop,
+                                                  charge_measures(windows)))
+    return {"code": code, **energy_figures(supply_energies(ngspice(folder), windows, setup.vdd))}
 
 
 # CALIBRATED CODE
@@ -389,12 +595,60 @@ def predicted_code(corner, path=schematic.PARAMETERS):
     return code, None
 
 
+def calibration_file(setup):
+    """Where the calibration of this netlist, header, testbench and code is kept for the other
+    benches of the same corner and sample."""
+    # signoff writes each bench's own copy of the netlist under a comment that names the bench,
+    # so comments are left out of the digest.
+    def content(text):
+        return "\n".join(line for line in text.splitlines() if line.strip() and not line.startswith("*")).encode()
+
+    digest = hashlib.sha256()
+    header_text = pathlib.Path(setup.header).read_text() if setup.header else header(setup.corner, setup.vdd)
+    for part in (content(pathlib.Path(setup.netlist).read_text()), content(header_text),
+                 content(pathlib.Path(setup.testbench).read_text()), pathlib.Path(calibrate.__file__).read_bytes(),
+                 pathlib.Path(__file__).read_bytes(), f"{setup.corner} {setup.vdd!r} {setup.vcm_in!r}".encode()):
+        digest.update(hashlib.sha256(part).digest())
+    return CALIBRATIONS / f"{setup.corner}_{digest.hexdigest()[:20]}.json"
+
+
+def _stored(path):
+    """A calibration read back from `path`, or None when it is missing or not whole."""
+    try:
+        data = json.loads(path.read_text())
+        table = {int(code): (float(high), float(low)) for code, (high, low) in data["table"].items()}
+        result = calibrate.Calibration(int(data["code"]), float(data["gain"]), float(data["error_signed_pct"]),
+                                       int(data["calls"]), bool(data["bracketed"]), table)
+    except (OSError, ValueError, KeyError, TypeError):
+        return None
+    if result.code not in table or not all(math.isfinite(value) for pair in table.values() for value in pair):
+        return None
+    return result
+
+
 def calibrated(setup, out=print):
-    """Calibration of the block at the setup's corner, printing the fallback note if any."""
+    """Calibration of the block at the setup's corner, printing the fallback note if any.
+
+    Every bench of a corner and sample needs the same calibration, so the first to finish keeps
+    it in build/calibration under a digest of everything it depends on, and the others read it.
+    """
+    path = calibration_file(setup)
+    result = _stored(path)
+    if result is not None:
+        out(f"note: calibration read from {path.name}")
+        return result
     predicted, note = predicted_code(setup.corner)
     if note:
         out(note)
-    return calibrate.search(lambda codes: measure(codes, setup), predicted)
+    result = calibrate.search(lambda codes: measure(codes, setup), predicted)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(f".{os.getpid()}.tmp")
+    partial.write_text(json.dumps({"code": result.code, "gain": result.gain,
+                                   "error_signed_pct": result.error_signed_pct, "calls": result.calls,
+                                   "bracketed": result.bracketed,
+                                   "table": {str(code): list(pair) for code, pair in result.table.items()}}))
+    partial.replace(path)
+    return result
 
 
 # TESTBENCH NETLIST
@@ -442,7 +696,7 @@ def _print(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Residue amplifier benches on ngspice.")
-    parser.add_argument("bench", choices=("linearity", "cm", "netlist"))
+    parser.add_argument("bench", choices=("linearity", "cm", "timing", "energy", "netlist"))
     parser.add_argument("--netlist", help="block netlist (default: SIGNOFF_NETLIST or build/netlist/residue_amp.spice)")
     parser.add_argument("--corner", help="corner such as tt_27 (default: SIGNOFF_CORNER or tt_27)")
     parser.add_argument("--code", type=int, help="gain code; without it the block is calibrated first")
@@ -462,7 +716,8 @@ def main(argv=None):
             print(f"cal_gain = {result.gain:.4f}")
         else:
             code = args.code
-        figures = linearity(setup, code) if args.bench == "linearity" else cm(setup, code)
+        run = {"linearity": linearity, "cm": cm, "timing": timing, "energy": energy}[args.bench]
+        figures = run(setup, code)
     except (BenchError, calibrate.CalibrationError, ValueError, OSError) as error:
         print(f"residue_amp {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -567,11 +567,11 @@ def report(design, predictions):
         "| device | w (um) | l (um) | fingers |",
         "| --- | --- | --- | --- |",
     ]
-    for name, w, l, f in (("P1", s.w1, s.l1, s.f1), ("P3", s.w3, s.l3, s.f3), ("P2", s.w2, s.l2, s.f2),
-                          ("P1 header", s.wh1, s.lh, 1), ("P3 header", s.wh3, s.lh, 1),
-                          ("D reset", s.w_reset_d, s.l_switch, 1), ("sampling switch", s.w_sample, s.l_switch, 1),
-                          ("output reset", s.w_reset_out, s.l_switch, 1)):
-        lines.append(f"| {name} | {w:g} | {l:g} | {f} |")
+    drawn = parameters(design)
+    for name, key in (("P1", "p1"), ("P3", "p3"), ("P2", "p2"), ("P1 header", "h1"), ("P3 header", "h3"),
+                      ("D reset", "reset_d"), ("sampling switch", "sample"), ("output reset", "reset_out")):
+        entry = drawn[key]
+        lines.append(f"| {name} | {entry['w']:g} | {entry['l']:g} | {entry['ng']} |")
     cap = fixed_cap(design.fixed + sheet(design.bank.unit) * 1e-15)
     lines += ["", f"Bank: {design.bank.name}. Fixed MIM on each D: "
               + (f"{cap['w']:g} um square." if cap else "none."), "",

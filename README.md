@@ -2,7 +2,7 @@
 
 insetcells is a Python library that draws layout primitives for IHP SG13G2 (sg13_lv_nmos, sg13_lv_pmos, cap_cmim) with klayout.db. It is meant to build the fully dynamic blocks of a pipelined SAR ADC, the residue amplifier and the DLL that times it, from these primitives. Every cell comes out of code: the layout, the xschem schematic and symbol, the SPICE netlist that xschem writes and the LEF view are generated from one parameter set, and each cell is signed off on its extracted netlist.
 
-Today the primitives are built: the matched differential pair, the guard ring, the current-starved inverter, the cap_cmim unit and the switched capacitor bank. The 61 cells in `signoff/primitives.toml` pass DRC, LVS, extraction and the LEF check in sign-off, and the benches of the pair, the inverter and the bank run on their extracted netlists at the nine corners. CACE datasheets of the primitives are in `doc/datasheets/`. The residue amplifier is sized by code from gm/ID tables of the kit's devices, and its schematic, symbol and benches exist. Its layout does not, so `signoff/residue_amp.toml` holds the gain, linearity and common-mode rows to the schematic at nine corners. The DLL is not built yet. `signoff/pending` lists every item that is still open, including the amplifier's offset, timing, energy and model rows, three matched pairs whose extracted drains differ by more than 0.2 fF and the bank whose bits share their plates, whose carry steps miss their rows.
+Today the primitives are built: the matched differential pair, the guard ring, the current-starved inverter, the cap_cmim unit and the switched capacitor bank. The 61 cells in `signoff/primitives.toml` pass DRC, LVS, extraction and the LEF check in sign-off, and the benches of the pair, the inverter and the bank run on their extracted netlists at the nine corners. CACE datasheets of the primitives are in `doc/datasheets/`. The residue amplifier is sized by code from gm/ID tables of the kit's devices, and its schematic, symbol and benches exist. Its layout does not, so `signoff/residue_amp.toml` holds the gain, linearity, offset, common-mode, timing and energy rows to the schematic. `doc/residue_amp.rst` describes the design and its results. The DLL is not built yet. `signoff/pending` lists every item that is still open, including the amplifier's rows until its layout exists, its Verilog-A model and the P3 fault that the common-mode row does not catch, three matched pairs whose extracted drains differ by more than 0.2 fF and the bank whose bits share their plates, whose carry steps miss their rows.
 
 ## Commands
 
@@ -116,7 +116,12 @@ The benches run the block in one xschem testbench (`benches/residue_amp/testbenc
 python -m insetcells.calibrate --corner tt_27
 python -m insetcells.blocks.residue_amp.bench linearity --corner ss_85
 python -m insetcells.blocks.residue_amp.bench cm --corner ff_0 --code 40
+python -m insetcells.blocks.residue_amp.bench timing --corner ss_85
+python -m insetcells.blocks.residue_amp.bench energy --corner ff_85
+python -m insetcells.blocks.residue_amp.offset --corner tt_27
 ```
+
+Every bench but `offset` calibrates first. The first bench of a corner and mismatch sample keeps its calibration in `build/calibration`, under a digest of the netlist, the corner's models, the testbench and the code, and the others read it. `offset` runs at the code the sizing predicts.
 
 Calibration starts from the predicted code, searches on the span of the outputs at ±12.5 mV and prints `code`, `gain`, `error_pct` (absolute), `error_signed_pct`, `bracketed` and the fine-stage readout. It exits normally when no code brackets 4.0.
 

@@ -12,9 +12,9 @@ schematic, where a cap_cmim on each D node stands in for the sheet capacitance o
 | P3 | 6.54 | 0.3 | 4 |
 | P2 | 2 | 0.13 | 2 |
 | P1 header | 1.465 | 0.13 | 1 |
-| P3 header | 3.265 | 0.13 | 1 |
+| P3 header | 3.265 | 0.13 | 2 |
 | D reset | 1 | 0.13 | 1 |
-| sampling switch | 4.8 | 0.13 | 1 |
+| sampling switch | 4.8 | 0.13 | 2 |
 | output reset | 1 | 0.13 | 1 |
 
 Bank: capbank_b7_u1p24_f4_s0p5_c0_sh. Fixed MIM on each D: 4.315 um square.
