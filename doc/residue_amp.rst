@@ -113,7 +113,7 @@ The first bench of a corner and mismatch sample keeps its calibration for the ot
 Results
 -------
 
-Every binding row is met on the schematic, where signoff holds it until the layout exists. The figures below come from ``signoff run signoff/residue_amp.toml``, run alone on two cores on 2026-12-21 from the tree of the commit that added this note. signoff runs the offset's 40 fixed seeds at tt_0 and the systematic offset, without mismatch, at every corner. The amplification time binds at SS only.
+Every binding row that has a bench is met on the schematic, where signoff holds it until the layout exists. The Verilog-A model's rows have no bench yet. The figures below come from ``signoff run signoff/residue_amp.toml``, run alone on two cores on 2026-12-21 before the benches of a corner shared their calibration, a change that moves no figure. signoff runs the offset's 40 fixed seeds at tt_0 and the systematic offset, without mismatch, at every corner. The amplification time binds at SS only.
 
 .. list-table:: Rows on the schematic
    :header-rows: 1
