@@ -2,14 +2,16 @@
 SHELL := /bin/bash
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+SYSTEM_PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 CONFIGS := signoff/primitives.toml signoff/residue_amp.toml
+export TIMEFORMAT := step took %0R s
 
 .PHONY: build views tables sizing checks signoff cace datasheets test clean
 
 $(PYTHON): pyproject.toml
-	python3 -m venv $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e '.[test,cace]'
 	touch $(PYTHON)
@@ -44,12 +46,12 @@ datasheets: build
 	$(PYTHON) -m insetcells.datasheet --corners all --out doc/datasheets
 
 signoff: build
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do time signoff run $$config || status=1; done; exit $$status
 
 test: $(PYTHON)
-	$(PYTHON) -m pytest -q tests
-	$(MAKE) checks
-	$(MAKE) cace
+	time $(PYTHON) -m pytest -q tests
+	time $(MAKE) checks
+	time $(MAKE) cace
 	$(MAKE) signoff
 
 clean:

@@ -1,6 +1,4 @@
-import argparse
 import math
-import sys
 from collections.abc import Mapping
 from dataclasses import dataclass
 
@@ -161,27 +159,3 @@ def report(result, readout=True):
         lines += [f"readout_pos = {fine_readout(positive)}",
                   f"readout_neg = {fine_readout(negative)}"]
     return "\n".join(lines)
-
-
-# COMMAND LINE
-def main(argv=None):
-    from insetcells.blocks.residue_amp import bench
-
-    parser = argparse.ArgumentParser(prog="python -m insetcells.calibrate",
-                                     description="Gain calibration of the residue amplifier on ngspice.")
-    parser.add_argument("--netlist", help="block netlist (default: SIGNOFF_NETLIST or build/netlist/residue_amp.spice)")
-    parser.add_argument("--corner", help="corner such as tt_27 (default: SIGNOFF_CORNER or tt_27)")
-    parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR or a new temporary folder)")
-    args = parser.parse_args(argv)
-    try:
-        setup = bench.Setup.from_environment(args.netlist, args.corner, args.dir)
-        result = bench.calibrated(setup)
-    except (bench.BenchError, CalibrationError, ValueError, OSError) as error:
-        print(f"calibrate: {error}", file=sys.stderr)
-        return 1
-    print(report(result))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -5,7 +5,6 @@ from dataclasses import fields
 from insetcells import tech
 from insetcells.primitives import capbank, csinv, diffpair, guardring, mimcap, mos
 from insetcells.views import lef, xschem
-from insetcells.views.xschem import Port, mos as mos_device
 
 DiffPair = diffpair.DiffPair
 GuardRing = guardring.GuardRing
@@ -107,29 +106,8 @@ PRIMITIVES = [
 
 
 def views(cell):
-    """Layout canvas, ports and schematic devices of one cell."""
-    if isinstance(cell, DiffPair):
-        canvas = diffpair.build(cell)
-        ports = [Port("DA", "inout"), Port("DB", "inout"), Port("GA", "in"), Port("GB", "in"),
-                 Port("S", "inout"), Port(cell.rail, "inout")]
-        devices = [mos_device(name, nets, model, w, l, ng) for name, nets, model, w, l, ng in diffpair.netlist(cell)]
-    elif isinstance(cell, RingCell):
-        canvas = mos.build_ring_cell(cell)
-        ports = [Port("D", "inout"), Port("G", "in"), Port("S", "inout"), Port(cell.mos.rail, "inout")]
-        devices = [mos_device(name, nets, model, w, l, ng) for name, nets, model, w, l, ng in mos.netlist(cell.mos)]
-    elif isinstance(cell, (CsInv, CapBank, MimCap)):
-        module = {CsInv: csinv, CapBank: capbank, MimCap: mimcap}[type(cell)]
-        canvas = module.build(cell)
-        directions = module.DIRECTIONS
-        ports = [Port(name, directions.get(name, "in")) for name in cell.ports]
-        devices = module.devices(cell)
-    elif isinstance(cell, GuardRing):
-        canvas = guardring.build(cell)
-        ports = [Port(cell.rail, "inout")]
-        devices = []
-    else:
-        raise TypeError(f"no views for {cell!r}")
-    return canvas, ports, devices
+    """Layout canvas, ports and schematic devices of one cell, from its layout(), pins() and devices()."""
+    return cell.layout(), cell.pins(), cell.devices()
 
 
 def write_views(cell, root):

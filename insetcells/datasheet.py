@@ -27,6 +27,7 @@ CONFIG = pathlib.Path("signoff/primitives.toml")
 JOBS = 2                    # ngspice runs at once, each on one thread
 CACE_TIMEOUT = 1800         # s for one datasheet
 NGSPICE_TIMEOUT = 600       # s for one fallback run
+VERSION_TIMEOUT = 120       # s for `cace --version`, which imports matplotlib
 
 # KIT CORNER LIBRARIES
 MODELS = ("ihp-sg13g2", "libs.tech", "ngspice", "models")
@@ -722,12 +723,36 @@ def find_cace():
     return str(beside) if beside.exists() else shutil.which("cace")
 
 
+def error_line(text):
+    """The line that names the error: the exception line of a Python traceback, else the first line."""
+    lines = [line.rstrip() for line in text.splitlines() if line.strip()]
+    if not lines:
+        return "it printed nothing"
+    if any(line.startswith("Traceback (most recent call last)") for line in lines):
+        unindented = [line for line in lines if not line[0].isspace()]
+        return unindented[-1]
+    return lines[0].strip()
+
+
 def cace_version(cace):
+    """(version line, None) when `cace --version` runs and is the version the datasheets follow,
+    else (what it printed or None, the reason in the command's own words)."""
+    if cace is None:
+        return None, "CACE is not installed"
+    command = f"{cace} --version"
     try:
-        result = subprocess.run([cace, "--version"], capture_output=True, text=True, timeout=120)
-    except (OSError, subprocess.TimeoutExpired):
-        return "CACE"
-    return result.stdout.strip() or "CACE"
+        result = subprocess.run([cace, "--version"], capture_output=True, text=True, timeout=VERSION_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        return None, f"`{command}` did not finish in {VERSION_TIMEOUT} s"
+    except OSError as error:
+        return None, f"`{command}` did not start: {error}"
+    said = result.stdout.strip()
+    if result.returncode != 0:
+        return None, f"`{command}` exited {result.returncode}: {error_line(result.stderr or result.stdout)}"
+    if not said.endswith(CACE_VERSION):
+        shown = repr(error_line(said)) if said else "nothing"
+        return said or None, f"`{command}` printed {shown}, and the datasheets are written for CACE {CACE_VERSION}"
+    return said, None
 
 
 def run_cace(cace, root, name, environment):
@@ -867,8 +892,10 @@ def datasheet_markdown(primitive, figures, corners, run):
             lines.append(f"- {', '.join(displays)}: {remark}.")
 
     extracted = " ".join(primitive.cells)
-    runner = f"{run['cace']} ran the benches" if run["cace"] else "CACE was not installed, and plain batch " \
-        "ngspice ran the benches"
+    if run["cace_problem"]:
+        runner = f"CACE could not run ({run['cace_problem']}), so plain batch ngspice ran the benches"
+    else:
+        runner = f"{run['cace']} ran the benches"
     lines += ["", "## Run", "",
               f"Written on {run['date']} by `{run['command']}`. {runner} on the netlists that "
               f"`signoff extract {run['config']} {extracted}` wrote (CACE source pex), at the corners "
@@ -935,12 +962,8 @@ def make_datasheet(primitive, corners, build, pdk_root, cace, run, failed_cells)
                 if figure.parameter == key:
                     figure.problems.append(f"the template is not the circuit of {deck}: {difference}")
 
-    cace_problem, rows, folder = None, {}, None
-    if cace is None:
-        cace_problem = "CACE is not installed"
-    elif not run["cace"].endswith(CACE_VERSION):
-        cace_problem = f"found {run['cace']}, and the datasheets are written for CACE {CACE_VERSION}"
-    else:
+    cace_problem, rows, folder = run["cace_problem"], {}, None
+    if not cace_problem:
         started = time.time()
         try:
             folder = run_cace(cace, root, primitive.name, variables)
@@ -1036,9 +1059,12 @@ def main(argv=None):
     failed_cells = extract(args.config, cells, build) if cells else {}
 
     cace = find_cace()
+    version, problem = cace_version(cace)
+    if problem:
+        print(f"datasheet: {problem}", flush=True)
     run = {"date": datetime.datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z"),
            "command": "python -m insetcells.datasheet " + shlex.join(argv), "config": args.config,
-           "cace": cace_version(cace) if cace else None}
+           "cace": version, "cace_problem": problem}
     out.mkdir(parents=True, exist_ok=True)
     for primitive in primitives:
         figures = make_datasheet(primitive, corners, build, pdk_root, cace, run, failed_cells)

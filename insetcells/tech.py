@@ -141,9 +141,10 @@ def length(name, value, minimum, maximum):
         raise ValueError(f"{name} must be finite, not {value!r}")
     snapped = snap(value)
     if abs(snapped - value) > 1e-6:
-        raise ValueError(f"{name} = {value:g} um is off the {GRID * 1000:g} nm grid; the nearest point is {snapped:g} um")
+        raise ValueError(f"{name} = {value:.10g} um is off the {GRID * 1000:g} nm grid; "
+                         f"the nearest point is {snapped:.10g} um")
     if not minimum - 1e-9 <= snapped <= maximum + 1e-9:
-        raise ValueError(f"{name} = {snapped:g} um is outside {minimum:g} to {maximum:g} um")
+        raise ValueError(f"{name} = {snapped:.10g} um is outside {minimum:g} to {maximum:g} um")
     return snapped
 
 

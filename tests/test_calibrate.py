@@ -1,4 +1,6 @@
+import ast
 import math
+import pathlib
 
 import pytest
 
@@ -212,3 +214,13 @@ def test_report_lines():
         "code = 63", "gain = 4.0123", "error_pct = 0.3075", "error_signed_pct = 0.3075",
         "bracketed = 1", "calls = 2", "readout_pos = 127", "readout_neg = 0"]
     assert report(result, readout=False).splitlines()[-1] == "calls = 2"
+
+
+# DEPENDENCIES
+def test_search_imports_nothing_of_the_amplifier():
+    """No import of the amplifier, also none inside a function, where a circle would hide."""
+    tree = ast.parse(pathlib.Path(calibrate.__file__).read_text())
+    imported = [alias.name for node in ast.walk(tree) if isinstance(node, ast.Import) for alias in node.names]
+    imported += [node.module or "" for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)]
+    assert "math" in imported
+    assert [name for name in imported if name.startswith("insetcells")] == []

@@ -108,7 +108,7 @@ def test_unit_capacitance_by_the_kit_formula():
 # SCHEMATIC
 @pytest.mark.parametrize("bank", BANKS, ids=lambda bank: bank.name)
 def test_schematic_holds_every_unit_and_switch(bank):
-    found = capbank.devices(bank)
+    found = bank.devices()
     units = sum(d.params["m"] for d in found if d.model == "cap_cmim" and d.nets[0] == bank.sheet
                 and d.nets[1].startswith("B"))
     assert units == sum(bank.slices(bit) for bit in range(bank.bits))
@@ -121,7 +121,7 @@ def test_schematic_holds_every_unit_and_switch(bank):
 
 
 def test_coupled_bank_resets_its_sheet():
-    found = {d.name: d for d in capbank.devices(CapBank(coupling=12.0))}
+    found = {d.name: d for d in CapBank(coupling=12.0).devices()}
     assert found["CC"].nets == ["MID", "TOP"]
     assert found["MR"].nets == ["MID", "RST", "VSS", "VSS"]
 
@@ -133,7 +133,7 @@ def test_built_bank_passes_the_layout_check(tmp_path, bank):
     views = cells.write_views(bank, tmp_path)
     assert layout_check.main([str(views["gds"])]) == 0
     netlist = views["netlist"].read_text()
-    assert netlist.count("cap_cmim") == len([d for d in capbank.devices(bank) if d.model == "cap_cmim"])
+    assert netlist.count("cap_cmim") == len([d for d in bank.devices() if d.model == "cap_cmim"])
 
 
 def test_mimcap_refuses_what_mim_rules_forbid():

@@ -85,7 +85,7 @@ def test_size_that_is_not_finite_is_refused(value):
 # SCHEMATIC DEVICES
 def test_devices_nets_and_sizes():
     cell = cells.from_name("csinv_n0p5x0p13_p1x0p15_sn1x0p5_sp2x0p6")
-    found = {device.name: device for device in csinv.devices(cell)}
+    found = {device.name: device for device in cell.devices()}
     assert list(found) == ["MSP", "MP", "MN", "MSN"]
     expected = {
         "MSP": (["np", "VBP", "VDD", "VDD"], "sg13_lv_pmos", "2u", "0.6u"),
@@ -103,7 +103,7 @@ def test_devices_nets_and_sizes():
 
 def test_every_port_reaches_a_device():
     cell = csinv.CsInv()
-    nets = {net for device in csinv.devices(cell) for net in device.nets}
+    nets = {net for device in cell.devices() for net in device.nets}
     assert set(cell.ports) <= nets
     assert cell.ports == ["IN", "OUT", "VBN", "VBP", "VDD", "VSS"]
     assert set(csinv.DIRECTIONS) == set(cell.ports)

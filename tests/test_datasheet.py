@@ -1,6 +1,7 @@
 import os
 import pathlib
 import statistics
+import sys
 
 import pytest
 import yaml
@@ -359,7 +360,7 @@ def test_tool_column_and_failures():
     missing = Figure("area", "area", "Area", "um\u00b2", {"maximum": 35},
                      problems=["CACE produced no value: CACE is not installed"])
     run = {"date": "2026-01-01 12:00 UTC", "command": "python -m insetcells.datasheet --corners all",
-           "config": "signoff/primitives.toml", "cace": "cace 2.13.0"}
+           "config": "signoff/primitives.toml", "cace": "cace 2.13.0", "cace_problem": None}
     text = datasheet.datasheet_markdown(primitive, [by_cace, by_ngspice, missing], [{"name": "tt_27"}], run)
     assert "| On-current (`ion`) | uA | 580 | 1240 | 801 at tt_27 | 801 at tt_27 | pass | CACE |" in text
     assert "| Off-current (`ioff`) | nA |  | 42 | 0.052 at tt_27 | 0.052 at tt_27 | pass | ngspice |" in text
@@ -367,6 +368,58 @@ def test_tool_column_and_failures():
     assert "- Area failed: CACE produced no value: CACE is not installed; no value." in text
     assert "so plain batch ngspice ran it." in text
     assert "Written on 2026-01-01 12:00 UTC by `python -m insetcells.datasheet --corners all`." in text
+    assert "cace 2.13.0 ran the benches" in text
+
+
+def test_run_line_says_why_cace_could_not_run():
+    primitive = datasheet.Primitive("ringmos", ROOT / "cace" / "ringmos", {"name": "ringmos_p_6x4_w0p3"}, {},
+                                    ["ringmos_p_6x4_w0p3"])
+    problem = "`cace --version` exited 1: ModuleNotFoundError: No module named 'tkinter'"
+    run = {"date": "2026-01-01 12:00 UTC", "command": "python -m insetcells.datasheet", "cace": None,
+           "config": "signoff/primitives.toml", "cace_problem": problem}
+    text = datasheet.datasheet_markdown(primitive, [], [{"name": "tt_27"}], run)
+    assert f"CACE could not run ({problem}), so plain batch ngspice ran the benches" in text
+    assert "ran the benches on the netlists" in text
+
+
+# CACE VERSION
+def fake_cace(folder, body):
+    path = folder / "cace"
+    path.write_text(f"#!{sys.executable}\n{body}\n")
+    path.chmod(0o755)
+    return str(path)
+
+
+def test_cace_that_cannot_import_says_why(tmp_path):
+    cace = fake_cace(tmp_path, "raise ImportError(\"No module named '_tkinter'\")")
+    version, problem = datasheet.cace_version(cace)
+    assert version is None
+    assert problem == f"`{cace} --version` exited 1: ImportError: No module named '_tkinter'"
+
+
+@pytest.mark.parametrize("body, problem", [
+    ("import sys; print('cace: error: the disk is full', file=sys.stderr); sys.exit(2)",
+     "exited 2: cace: error: the disk is full"),
+    ("import sys; sys.exit(3)", "exited 3: it printed nothing"),
+    ("print('cace 2.12.0')", "printed 'cace 2.12.0', and the datasheets are written for CACE 2.13.0"),
+    ("print('')", "printed nothing, and the datasheets are written for CACE 2.13.0"),
+])
+def test_cace_that_fails_or_differs_says_why(tmp_path, body, problem):
+    cace = fake_cace(tmp_path, body)
+    assert datasheet.cace_version(cace)[1] == f"`{cace} --version` {problem}"
+
+
+def test_cace_of_the_right_version_runs(tmp_path):
+    assert datasheet.cace_version(fake_cace(tmp_path, "print('cace 2.13.0')")) == ("cace 2.13.0", None)
+    assert datasheet.cace_version(None) == (None, "CACE is not installed")
+
+
+def test_error_line_of_a_chained_traceback():
+    text = ("Traceback (most recent call last):\n  File \"a.py\", line 1\nKeyError: 'x'\n\n"
+            "During handling of the above exception, another exception occurred:\n\n"
+            "Traceback (most recent call last):\n  File \"a.py\", line 3\n    import tkinter\n"
+            "ModuleNotFoundError: No module named 'tkinter'\n")
+    assert datasheet.error_line(text) == "ModuleNotFoundError: No module named 'tkinter'"
 
 
 # TEMPLATES

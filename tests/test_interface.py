@@ -151,7 +151,7 @@ def test_odd_grid_sizes_agree_in_name_layout_and_schematic():
     sizes = {(round(box.width() * tech.DBU, 4), round(box.height() * tech.DBU, 4))
              for box in (polygon.bbox() for polygon in activ.each())}
     assert sizes == {(0.135, 0.305)}
-    assert {(w, l, ng) for _, _, _, w, l, ng in diffpair.netlist(pair)} == {(1.83, 0.135, 6)}
+    assert {(d.params["w"], d.params["l"], d.params["ng"]) for d in devices} == {("1.83u", "0.135u", 6)}
 
 
 def test_names_that_are_not_the_library_s_are_refused():

@@ -57,12 +57,12 @@ def test_each_drain_owns_one_outer_strip_and_one_dummy_per_row():
 
 def test_schematic_sizes_count_both_rows():
     pair = diffpair.DiffPair("pmos", 2.0, 0.3, fingers=3)
-    devices = diffpair.netlist(pair)
-    assert [d[0] for d in devices] == ["MA", "MB"]
-    for _, nets, model, width, length, fingers in devices:
-        assert model == "sg13_lv_pmos"
-        assert width == pytest.approx(12.0) and length == 0.3 and fingers == 6
-        assert nets[3] == "VDD"
+    devices = pair.devices()
+    assert [device.name for device in devices] == ["MA", "MB"]
+    for device in devices:
+        assert device.model == "sg13_lv_pmos"
+        assert device.params == {"w": "12u", "l": "0.3u", "ng": 6, "m": 1}
+        assert device.nets[3] == "VDD"
 
 
 def test_ring_is_closed_and_of_the_asked_kind():
@@ -114,3 +114,26 @@ def test_views_are_the_same_on_every_build():
     _, ports, devices = cells.views(pair)
     assert xschem.schematic(pair.name, ports, devices) == xschem.schematic(pair.name, ports, devices)
     assert xschem.symbol(pair.name, ports) == xschem.symbol(pair.name, ports)
+
+
+def test_views_take_any_cell_that_gives_layout_pins_and_devices():
+    ring = cells.RingCell("n", 7.0, 5.0)
+
+    class Block:
+        name = "block"
+
+        def layout(self):
+            return ring.layout()
+
+        def pins(self):
+            return ring.pins()
+
+        def devices(self):
+            return ring.devices()
+
+    canvas, ports, devices = cells.views(Block())
+    assert canvas.cell.name == ring.name
+    assert [(port.name, port.direction) for port in ports] == [("D", "inout"), ("G", "in"), ("S", "inout"),
+                                                               ("VDD", "inout")]
+    assert [(device.name, device.nets, device.model) for device in devices] == [
+        ("M1", ["D", "G", "S", "VDD"], "sg13_lv_pmos")]

@@ -298,27 +298,40 @@ def figures(text):
 
 def test_calibration_without_bracket_exits_normally(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(bench, "simulate", fake_block(3.9))
-    assert calibrate.main(["--netlist", str(STANDIN), "--dir", str(tmp_path)]) == 0
+    assert bench.main(["gain", "--netlist", str(STANDIN), "--dir", str(tmp_path)]) == 0
     printed = figures(capsys.readouterr().out)
     assert (printed["bracketed"], printed["gain"], printed["error_pct"]) == ("0", "3.9000", "2.5000")
     assert printed["error_signed_pct"] == "-2.5000"
+
+
+def test_gain_command_prints_the_calibration(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(bench, "simulate", fake_block(4.0))
+    assert bench.main(["gain", "--netlist", str(STANDIN), "--dir", str(tmp_path), "--corner", "tt_27"]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert (printed["bracketed"], printed["gain"], printed["error_pct"]) == ("1", "4.0000", "0.0000")
+    assert int(printed["code"]) in range(128)
+
+
+def test_gain_command_refuses_a_code(tmp_path, capsys):
+    assert bench.main(["gain", "--code", "64", "--netlist", str(STANDIN), "--dir", str(tmp_path)]) == 1
+    assert "takes no --code" in capsys.readouterr().err
 
 
 def test_calibration_fails_on_a_failed_simulation(monkeypatch, tmp_path):
     def broken(setup, entries, tag):
         raise BenchError("ngspice exited with 1")
     monkeypatch.setattr(bench, "simulate", broken)
-    assert calibrate.main(["--netlist", str(STANDIN), "--dir", str(tmp_path)]) == 1
+    assert bench.main(["gain", "--netlist", str(STANDIN), "--dir", str(tmp_path)]) == 1
 
 
 def test_calibration_fails_on_an_undecided_search(monkeypatch, tmp_path):
     monkeypatch.setattr(calibrate, "search", lambda measure, predicted: (_ for _ in ()).throw(
         calibrate.CalibrationError("no adjacent codes bracket gain 4.0 after 8 measurements")))
-    assert calibrate.main(["--netlist", str(STANDIN), "--dir", str(tmp_path)]) == 1
+    assert bench.main(["gain", "--netlist", str(STANDIN), "--dir", str(tmp_path)]) == 1
 
 
 def test_missing_netlist_fails(tmp_path):
-    assert calibrate.main(["--netlist", str(tmp_path / "none.spice"), "--dir", str(tmp_path)]) == 1
+    assert bench.main(["gain", "--netlist", str(tmp_path / "none.spice"), "--dir", str(tmp_path)]) == 1
     assert bench.main(["cm", "--code", "64", "--netlist", str(tmp_path / "none.spice"), "--dir", str(tmp_path)]) == 1
 
 

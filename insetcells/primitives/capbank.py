@@ -6,7 +6,7 @@ import klayout.db as db
 from insetcells import draw, tech
 from insetcells import devices as mosrow
 from insetcells.primitives import guardring
-from insetcells.views.xschem import Device, mos
+from insetcells.views.xschem import Device, Port, mos
 
 MAX_BITS = 7
 FRACTIONS = (1, 2, 4)
@@ -79,7 +79,8 @@ class CapBank:
             raise ValueError(f"coupling = {coupling:g} um is below the {UNIT_MIN:g} um MIM; give 0 for none")
         object.__setattr__(self, "coupling", coupling)
         if self.bits <= self.fractional_bits:
-            raise ValueError(f"a bank with fraction {self.fraction} needs more than {self.fractional_bits} bits")
+            raise ValueError(f"bits = {self.bits} is too few for fraction {self.fraction}, "
+                             f"which needs at least {self.fractional_bits + 1} bits")
         reach = plan(self).tie_reach
         if reach > MAX_TIE_REACH:
             raise ValueError(f"{self.name}: a switch lies {reach:.1f} um from its ring, over the "
@@ -94,6 +95,38 @@ class CapBank:
     def ports(self):
         gates = [f"SW{bit}" for bit in range(self.bits)]
         return ["TOP"] + gates + (["RST"] if self.coupling else []) + ["VSS"]
+
+    def pins(self):
+        return [Port(name, "inout" if name in ("TOP", "VSS") else "in") for name in self.ports]
+
+    def layout(self):
+        return build(self)
+
+    def devices(self):
+        """The devices that LVS must find, shorted dummy MIMs included."""
+        u = f"{self.unit:g}u"
+        sheet = self.sheet
+        found = []
+        for bit in range(self.bits):
+            count = self.slices(bit)
+            plates = [f"B{bit}_{index}" for index in range(count)] if self.shield else [f"B{bit}"]
+            share = 1 if self.shield else count
+            for index, plate in enumerate(plates):
+                tag = f"{bit}_{index}" if self.shield else f"{bit}"
+                found.append(mos(f"M{tag}", [plate, f"SW{bit}", "VSS", "VSS"], "sg13_lv_nmos",
+                                 tech.snap(self.switch * share), tech.GAT_A, share))
+                found.append(Device(f"C{tag}", "cap_cmim", [sheet, plate], {"w": u, "l": u, "m": share}))
+                if bit < self.fractional_bits:
+                    height = f"{self.grounded_height():g}u"
+                    found.append(Device(f"CG{tag}", "cap_cmim", ["VSS", plate], {"w": u, "l": height, "m": share}))
+        found.append(Device("CS", "cap_cmim", [sheet, sheet if self.coupling else "VSS"], {"w": u, "l": u, "m": 1}))
+        if self.coupling:
+            side = f"{self.coupling:g}u"
+            found.append(Device("CC", "cap_cmim", ["MID", "TOP"], {"w": side, "l": side, "m": 1}))
+            found.append(mos("MR", ["MID", "RST", "VSS", "VSS"], "sg13_lv_nmos", self.switch, tech.GAT_A, 1))
+        dummies = len(dummy_boxes(self, plan(self)))
+        found.append(Device("CD", "cap_cmim", ["VSS", "VSS"], {"w": u, "l": u, "m": dummies}))
+        return found
 
     @property
     def fractional_bits(self):
@@ -126,8 +159,6 @@ class CapBank:
         target = (self.fraction - 1) * (unit_cap(u, u) + self.remnant())
         return tech.snap((target - 2 * PERIMETER_F * u) / (AREA_F * u + 2 * PERIMETER_F))
 
-
-DIRECTIONS = {"TOP": "inout", "VSS": "inout"}
 
 
 def unit_cap(width, height):
@@ -573,32 +604,3 @@ def _overlap(a, b):
 def _box_region(box):
     dbu = lambda v: int(round(tech.snap(v) / tech.DBU))
     return db.Region(db.Box(dbu(box[0]), dbu(box[1]), dbu(box[2]), dbu(box[3])))
-
-
-# SCHEMATIC
-
-def devices(bank):
-    """The devices that LVS must find, shorted dummy MIMs included."""
-    u = f"{bank.unit:g}u"
-    sheet = bank.sheet
-    found = []
-    for bit in range(bank.bits):
-        count = bank.slices(bit)
-        plates = [f"B{bit}_{index}" for index in range(count)] if bank.shield else [f"B{bit}"]
-        share = 1 if bank.shield else count
-        for index, plate in enumerate(plates):
-            tag = f"{bit}_{index}" if bank.shield else f"{bit}"
-            found.append(mos(f"M{tag}", [plate, f"SW{bit}", "VSS", "VSS"], "sg13_lv_nmos",
-                             tech.snap(bank.switch * share), tech.GAT_A, share))
-            found.append(Device(f"C{tag}", "cap_cmim", [sheet, plate], {"w": u, "l": u, "m": share}))
-            if bit < bank.fractional_bits:
-                height = f"{bank.grounded_height():g}u"
-                found.append(Device(f"CG{tag}", "cap_cmim", ["VSS", plate], {"w": u, "l": height, "m": share}))
-    found.append(Device("CS", "cap_cmim", [sheet, sheet if bank.coupling else "VSS"], {"w": u, "l": u, "m": 1}))
-    if bank.coupling:
-        side = f"{bank.coupling:g}u"
-        found.append(Device("CC", "cap_cmim", ["MID", "TOP"], {"w": side, "l": side, "m": 1}))
-        found.append(mos("MR", ["MID", "RST", "VSS", "VSS"], "sg13_lv_nmos", bank.switch, tech.GAT_A, 1))
-    dummies = len(dummy_boxes(bank, plan(bank)))
-    found.append(Device("CD", "cap_cmim", ["VSS", "VSS"], {"w": u, "l": u, "m": dummies}))
-    return found

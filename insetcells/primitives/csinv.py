@@ -45,6 +45,20 @@ class CsInv:
     def ports(self):
         return list(PORTS)
 
+    def pins(self):
+        return [xschem.Port(name, DIRECTIONS[name]) for name in PORTS]
+
+    def layout(self):
+        return build(self)
+
+    def devices(self):
+        return [
+            xschem.mos("MSP", ["np", "VBP", "VDD", "VDD"], "sg13_lv_pmos", self.wsp, self.lsp, 1),
+            xschem.mos("MP", ["OUT", "IN", "np", "VDD"], "sg13_lv_pmos", self.wp, self.lp, 1),
+            xschem.mos("MN", ["OUT", "IN", "nn", "VSS"], "sg13_lv_nmos", self.wn, self.ln, 1),
+            xschem.mos("MSN", ["nn", "VBN", "VSS", "VSS"], "sg13_lv_nmos", self.wsn, self.lsn, 1),
+        ]
+
     def rows(self):
         """One single-finger row per device, strips listed left to right."""
         return {
@@ -56,15 +70,6 @@ class CsInv:
 
 
 DIRECTIONS = {"IN": "in", "OUT": "out", "VBN": "in", "VBP": "in", "VDD": "inout", "VSS": "inout"}
-
-
-def devices(cell):
-    return [
-        xschem.mos("MSP", ["np", "VBP", "VDD", "VDD"], "sg13_lv_pmos", cell.wsp, cell.lsp, 1),
-        xschem.mos("MP", ["OUT", "IN", "np", "VDD"], "sg13_lv_pmos", cell.wp, cell.lp, 1),
-        xschem.mos("MN", ["OUT", "IN", "nn", "VSS"], "sg13_lv_nmos", cell.wn, cell.ln, 1),
-        xschem.mos("MSN", ["nn", "VBN", "VSS", "VSS"], "sg13_lv_nmos", cell.wsn, cell.lsn, 1),
-    ]
 
 
 def build(cell):

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from insetcells import devices, draw, tech
 from insetcells.devices import MosRow, draw_column, draw_tracks
 from insetcells.primitives import guardring
+from insetcells.views.xschem import Port, mos
 
 ROW_GAP = 0.30          # Metal1 and Metal2 clearance between the two rows
 COLUMN_PITCH = 0.44
@@ -43,6 +44,20 @@ class DiffPair:
     @property
     def ports(self):
         return ["DA", "DB", "GA", "GB", "S", self.rail]
+
+    def pins(self):
+        return [Port(name, "in" if name.startswith("G") else "inout") for name in self.ports]
+
+    def layout(self):
+        return build(self)
+
+    def devices(self):
+        """The devices that LVS must find, dummies left out."""
+        total = 2 * self.fingers
+        width = tech.snap(self.w * total)
+        model = f"sg13_lv_{self.kind}"
+        return [mos("MA", ["DA", "GA", "S", self.rail], model, width, self.l, total),
+                mos("MB", ["DB", "GB", "S", self.rail], model, width, self.l, total)]
 
     def row(self, left, right):
         """Gates and strips of a row with side `left` on the left and `right` on the right."""
@@ -113,14 +128,3 @@ def build(pair):
     if kind == "n":
         guardring.nwell(canvas, ring_box)
     return canvas
-
-
-def netlist(pair):
-    """The devices that LVS must find, dummies left out."""
-    total = 2 * pair.fingers
-    width = tech.snap(pair.w * total)
-    model = f"sg13_lv_{pair.kind}"
-    return [
-        ("MA", ["DA", "GA", "S", pair.rail], model, width, pair.l, total),
-        ("MB", ["DB", "GB", "S", pair.rail], model, width, pair.l, total),
-    ]

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from insetcells import draw, tech
+from insetcells.views.xschem import Port
 
 WIDTH = tech.CNT_A + 2 * tech.CNT_C         # narrowest Activ that holds a contact row
 MAX_WIDTH = 1.5                             # four contact rows, below the Cnt.b1 arrays
@@ -100,6 +101,15 @@ class GuardRing:
     def name(self):
         size = f"{tech.tag(self.inner_width)}x{tech.tag(self.inner_height)}"
         return f"guardring_{self.kind}_{size}_w{tech.tag(self.width)}"
+
+    def pins(self):
+        return [Port(self.rail, "inout")]
+
+    def layout(self):
+        return build(self)
+
+    def devices(self):
+        return []
 
     def draw(self, canvas, x0=0.0, y0=0.0, label=True):
         """Ring around the box whose lower left corner is (x0, y0); returns its outer edge."""

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from insetcells import draw, tech
 from insetcells.primitives import capbank
-from insetcells.views.xschem import Device
+from insetcells.views.xschem import Device, Port
 
 MAX_SIDE = 75.0         # MIM.g, 5625 um2
 DIRECTIONS = {"PLUS": "inout", "MINUS": "inout"}
@@ -19,7 +19,7 @@ class MimCap:
         for key in ("w", "l"):
             object.__setattr__(self, key, tech.length(key, getattr(self, key), tech.MIM_A, MAX_SIDE))
         if self.w * self.l < tech.MIM_F - 1e-9:
-            raise ValueError(f"{self.name}: {self.w * self.l:.4g} um2 is below MIM.f ({tech.MIM_F:g} um2)")
+            raise ValueError(f"{self.name}: w x l = {self.w * self.l:.6g} um2 is below MIM.f ({tech.MIM_F:g} um2)")
 
     @property
     def name(self):
@@ -28,6 +28,15 @@ class MimCap:
     @property
     def ports(self):
         return ["PLUS", "MINUS"]
+
+    def pins(self):
+        return [Port(name, DIRECTIONS[name]) for name in self.ports]
+
+    def layout(self):
+        return build(self)
+
+    def devices(self):
+        return [Device("C1", "cap_cmim", ["PLUS", "MINUS"], {"w": f"{self.w:g}u", "l": f"{self.l:g}u", "m": 1})]
 
     @property
     def capacitance(self):
@@ -50,7 +59,3 @@ def build(cap):
     canvas.pin(5, "PLUS", x1, y1, x2, y2)
     canvas.pin(4, "MINUS", -plate, -plate, cap.w + plate, -plate + tech.MIM_C / 2)
     return canvas
-
-
-def devices(cap):
-    return [Device("C1", "cap_cmim", ["PLUS", "MINUS"], {"w": f"{cap.w:g}u", "l": f"{cap.l:g}u", "m": 1})]

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from insetcells import draw, tech
 from insetcells.devices import MosRow, draw_column, draw_tracks
 from insetcells.primitives import guardring
+from insetcells.views import xschem
 
 COLUMN_PITCH = 0.44
 COLUMN_OFFSET = 0.60
@@ -67,11 +68,12 @@ class RingCell:
             object.__setattr__(self, key, getattr(ring, key))
         need_x, need_y = self.need()
         if need_x > ring.inner_width + 1e-9 or need_y > ring.inner_height + 1e-9:
-            raise ValueError(f"{self.name}: the transistor needs an inner box of {need_x:g} x {need_y:g} um")
+            raise ValueError(f"{self.name}: the transistor needs inner_width of at least {need_x:g} um "
+                             f"and inner_height of at least {need_y:g} um")
         for value in (ring.inner_width, ring.inner_height):
             if value > MAX_INNER + 1e-9:
-                raise ValueError(f"{self.name}: an inner box over {MAX_INNER:g} um leaves the transistor "
-                                 f"out of LU.a and LU.b reach of its ring")
+                raise ValueError(f"{self.name}: inner_width or inner_height over {MAX_INNER:g} um leaves "
+                                 f"the transistor out of LU.a and LU.b reach of its ring")
 
     @property
     def ring(self):
@@ -89,6 +91,17 @@ class RingCell:
     def ports(self):
         return ["D", "G", "S", self.mos.rail]
 
+    def pins(self):
+        return [xschem.Port(name, "in" if name == "G" else "inout") for name in self.ports]
+
+    def layout(self):
+        return build_ring_cell(self)
+
+    def devices(self):
+        device = self.mos
+        return [xschem.mos("M1", ["D", "G", "S", device.rail], device.model, tech.snap(device.w * device.fingers),
+                           device.l, device.fingers)]
+
     def need(self):
         """Inner box that the transistor and its margins take."""
         probe = draw.Canvas.new("probe")
@@ -105,7 +118,3 @@ def build_ring_cell(cell):
     place(canvas, cell.mos, dx, dy)
     cell.ring.draw(canvas)
     return canvas
-
-
-def netlist(mos):
-    return [("M1", ["D", "G", "S", mos.rail], mos.model, tech.snap(mos.w * mos.fingers), mos.l, mos.fingers)]

@@ -695,11 +695,13 @@ def _print(figures):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="Residue amplifier benches on ngspice.")
-    parser.add_argument("bench", choices=("linearity", "cm", "timing", "energy", "netlist"))
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Residue amplifier benches on ngspice. The gain "
+                                                               "bench is the gain calibration.")
+    parser.add_argument("bench", choices=("gain", "linearity", "cm", "timing", "energy", "netlist"))
     parser.add_argument("--netlist", help="block netlist (default: SIGNOFF_NETLIST or build/netlist/residue_amp.spice)")
     parser.add_argument("--corner", help="corner such as tt_27 (default: SIGNOFF_CORNER or tt_27)")
-    parser.add_argument("--code", type=int, help="gain code; without it the block is calibrated first")
+    parser.add_argument("--code", type=int, help="gain code; without it the block is calibrated first "
+                                                 "(gain always calibrates)")
     parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR or a new temporary folder)")
     args = parser.parse_args(argv)
 
@@ -707,7 +709,12 @@ def main(argv=None):
         if args.bench == "netlist":
             print(f"wrote {netlist_testbench()}")
             return 0
+        if args.bench == "gain" and args.code is not None:
+            raise ValueError("the gain bench is the calibration, so it takes no --code")
         setup = Setup.from_environment(args.netlist, args.corner, args.dir)
+        if args.bench == "gain":
+            print(calibrate.report(calibrated(setup)))
+            return 0
         if args.code is None:
             result = calibrated(setup)
             code = result.code

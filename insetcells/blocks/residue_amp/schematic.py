@@ -134,7 +134,7 @@ def devices(parameters):
     gain_bank = bank(parameters)
     nets = {"TOP": None, "VSS": "VSS", "RST": "CK", "MID": None}
     for own, _ in SIDES:
-        for device in capbank.devices(gain_bank):
+        for device in gain_bank.devices():
             renamed = []
             for net in device.nets:
                 if net == "TOP":

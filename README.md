@@ -28,7 +28,7 @@ The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
 - xschem, Magic, Netgen, KLayout and ngspice, and the IHP SG13G2 kit under `$PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2`.
-- Python 3.11 with venv. The Python packages (klayout, numpy, scipy, pytest and CACE 2.13.0 with its PyYAML) come from PyPI into `.venv`.
+- Python 3.11 or newer, with the venv and Tk modules. The Makefile makes `.venv` from the first `python3` on PATH (or from `SYSTEM_PYTHON`), which on a new Debian 13 machine is the system's Python 3.13. That Python needs Debian's `python3-venv`, and `python3-tk` because CACE imports matplotlib's Tk backend when it starts. `.ci/run` installs both. The Python packages (klayout, numpy, scipy, pytest and CACE 2.13.0 with its PyYAML) come from PyPI into `.venv`.
 
 ## Drawing your own sizes
 
@@ -52,14 +52,16 @@ views = write_views(DiffPair("nmos", w=4.0, l=0.5, fingers=5), "mine")
 views = write_views(CapBank(bits=6, fraction=2, coupling=10.0, shield=1), "mine")
 ```
 
+`write_views` takes any cell that has a `name` and three methods: `layout()` returns its `insetcells.draw.Canvas`, `pins()` its ports in order with their directions, and `devices()` the devices that LVS must find. Every primitive gives these, and a block generator plugs in the same way.
+
 | primitive | name | parameters and bounds |
 | --- | --- | --- |
 | matched pair | `diffpair_{n,p}_wW_lL_fF_dD` | finger width w 0.3 to 10 µm, gate length l 0.13 to 10 µm, fingers per side and row f odd from 1 to 15, dummies at each row end d from 1 to 4 |
-| current-starved inverter | `csinv_nWxL_pWxL_snWxL_spWxL` | w 0.3 to 10 µm and l 0.13 to 10 µm for each of the inverter NMOS and PMOS and the starving NMOS and PMOS, one finger each |
-| cap_cmim unit | `mimcap_wW_lL` | w and l from 1.14 to 75 µm, at least 1.3 µm² (MIM.a, MIM.f, MIM.g) |
-| capacitor bank | `capbank_bB_uU_fF_sS_cC` and `_sh` | bits B 1 to 7, unit side U 1.145 to 2 µm, fraction F 1, 2 or 4 (the low bits float a half or a quarter of a unit), switch width S 0.35 to 1 µm, coupling MIM side C 0 (none) or 1.145 to 40 µm, `_sh` for a plate of its own under every unit inside a VSS grid |
-| guard ring | `guardring_{p,n}_WxH_wR` | inner box W x H of at least 1 µm, ring width R 0.3 to 1.5 µm |
-| ringed transistor | `ringmos_{p,n}_WxH_wR` | a guard ring around a 1 µm / 0.13 µm two-finger transistor, inner box up to 30 µm |
+| current-starved inverter | `csinv_nWxL_pWxL_snWxL_spWxL` | w 0.3 to 10 µm and l 0.13 to 10 µm for each of the inverter NMOS and PMOS and the starving NMOS and PMOS (wn and ln, wp and lp, wsn and lsn, wsp and lsp), one finger each |
+| cap_cmim unit | `mimcap_wW_lL` | w and l from 1.14 to 75 µm and an area w times l of at least 1.3 µm², which rules out only 1.14 by 1.14 µm (MIM.a, MIM.f, MIM.g) |
+| capacitor bank | `capbank_bB_uU_fF_sS_cC` and `_sh` | bits B 1 to 7, unit side U 1.145 to 2 µm, fraction F 1, 2 or 4 (the low bits float a half or a quarter of a unit), at least 2 bits with fraction 2 and at least 3 bits with fraction 4, switch width S 0.35 to 1 µm, coupling MIM side C 0 (none) or 1.145 to 40 µm, shield 0 or 1 (`_sh`) for a plate of its own under every unit inside a VSS grid. Every switch must lie within 19 µm of its ring (LU.b with margin) |
+| guard ring | `guardring_{p,n}_WxH_wR` | inner box W x H (inner_width, inner_height) from 1 to 1000 µm on each side, ring width R 0.3 to 1.5 µm |
+| ringed transistor | `ringmos_{p,n}_WxH_wR` | a guard ring around a 1 µm / 0.13 µm two-finger transistor, inner box W x H of at least 4.32 x 3.345 µm, which the transistor and its margins need, and at most 30 µm on each side (LU.a, LU.b), ring width R 0.3 to 1.5 µm |
 
 Lengths are in µm on the 5 nm grid, and `p` stands for the decimal point (`l0p13` is 0.13 µm). A value off the grid or out of bounds is refused with an error, never rounded. A bare guard ring is drawn into a layout of your own with `GuardRing("p", 12.0, 8.0, 0.5).draw(canvas, x, y)`, where `canvas` is an `insetcells.draw.Canvas`. Its inner edge is the box that you pass, so keep your devices at least 0.4 µm inside it, as our cells do.
 
@@ -113,7 +115,7 @@ The amplifier follows the architecture's plan: P1 on a shared clocked header cha
 The benches run the block in one xschem testbench (`benches/residue_amp/testbench.sch`) at the 100 MHz timing of the architecture, with the coarse DAC precharged and then floating, and 200 fF cap_cmim loads. From the command line:
 
 ```
-python -m insetcells.calibrate --corner tt_27
+python -m insetcells.blocks.residue_amp.bench gain --corner tt_27
 python -m insetcells.blocks.residue_amp.bench linearity --corner ss_85
 python -m insetcells.blocks.residue_amp.bench cm --corner ff_0 --code 40
 python -m insetcells.blocks.residue_amp.bench timing --corner ss_85
@@ -138,7 +140,7 @@ Calibration starts from the predicted code, searches on the span of the outputs 
 | `insetcells/measure/` | the bank's removal reader and the stage delay reader that the benches run |
 | `insetcells/datasheet.py` | runs the CACE datasheets on the extracted netlists and writes them |
 | `insetcells/blocks/residue_amp/` | the amplifier's gm/ID tables, model, sizing, parameter set, schematic generator and benches |
-| `insetcells/calibrate.py` | the gain calibration of the amplifier |
+| `insetcells/calibrate.py` | the gain calibration search, which takes any measurement of the output span at a list of codes |
 | `benches/` | ngspice decks of the own sign-off rows |
 | `cace/` | CACE datasheets, templates and scripts of the primitives |
 | `signoff/` | sign-off configurations, the copies of the locked limits and the pending list |
