@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 CONFIGS := signoff/primitives.toml signoff/residue_amp.toml
 export TIMEFORMAT := step took %0R s
 
-.PHONY: build views tables sizing checks signoff cace datasheets test clean
+.PHONY: build views tables sizing checks signoff cace datasheets picture test clean
 
 $(PYTHON): pyproject.toml
 	$(SYSTEM_PYTHON) -m venv $(VENV)
@@ -44,6 +44,12 @@ cace: build
 # CACE datasheets at every sign-off corner, committed under doc/datasheets
 datasheets: build
 	$(PYTHON) -m insetcells.datasheet --corners all --out doc/datasheets
+
+# Pictures of the amplifier's layout for doc/, one of every layer and one without the capacitor plates over the devices
+picture: build
+	$(PYTHON) -m insetcells.views.picture build/gds/residue_amp.gds doc/residue_amp.png --max-kb 300
+	$(PYTHON) -m insetcells.views.picture build/gds/residue_amp.gds doc/residue_amp_devices.png --max-kb 300 \
+		--hide TopMetal1 TopVia1 MIM Vmim Metal5
 
 signoff: build
 	status=0; for config in $(CONFIGS); do time signoff run $$config || status=1; done; exit $$status

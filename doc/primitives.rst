@@ -28,7 +28,7 @@ The bare ring, ``GuardRing``, is drawn into a designer's own layout around a box
 Matched pair
 ------------
 
-The pair is a cross-coupled quad in two rows. The upper row holds dummy, A, common source, B, dummy, and the lower row the mirror. With k fingers per side and row (k odd from 1 to 15, so the common source falls in the middle), each side has 2k fingers, and each row end carries one to four dummies. Each drain owns one outer strip and one dummy in each row.
+The pair is a cross-coupled quad in two rows. The upper row holds dummy, A, common source, B, dummy, and the lower row the mirror. With k fingers per side and row (k from 1 to 15), each side has 2k fingers, and each row end carries one to four dummies. With an odd k each drain owns one outer strip and one dummy in each row. With an even k each row begins and ends in the common source, the dummies sit on it, and every drain strip lies between two gates of its own side, so no drain touches a dummy. The residue amplifier uses even pairs, because Magic writes the diffusion of a drain's dummies in a way that the kit reads differently on the two drains (design review D4 and L7).
 
 The lower row is the upper one mirrored about the gap between them, with A and B swapped, so the strips of the two rows face each other and the gates face the ring. Each gate then has one Metal2 track beside its own Activ and one at the ring, each drain has one track beside its strips and one between the other drain and the source, and the source tracks of the two rows lie next to each other. Each drain and gate track runs from its Metal3 column to the far edge of the rows, and the columns of A and B span the same height. Both rows drawn gates up, as in the first layout, put a GA track beside the other row's source track (design review D2).
 
@@ -143,7 +143,7 @@ CACE 2.13 runs the benches of the four primitives (the guard ring as the ringed 
 Signed-off cells
 ----------------
 
-``signoff/primitives.toml`` lists 61 cells, which ``make build`` draws from ``insetcells.cells.PRIMITIVES``. A test holds the two lists equal.
+``signoff/primitives.toml`` lists 65 cells, which ``make build`` draws from ``insetcells.cells.PRIMITIVES``. A test holds the two lists equal.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +151,7 @@ Signed-off cells
    * - group
      - cells
    * - pairs
-     - five pairs at the first sizes, twelve spread over fingers of 0.3 µm to 3.3 µm, gates of 0.13 µm to 1 µm, one to five fingers and one to three dummies, two on odd 5 nm steps, and four at the edges (a 10 µm gate, a 10 µm finger, and 15 fingers with 4 dummies of each type)
+     - five pairs at the first sizes, twelve spread over fingers of 0.3 µm to 3.3 µm, gates of 0.13 µm to 1 µm, one to five fingers and one to three dummies, two on odd 5 nm steps, four at the edges (a 10 µm gate, a 10 µm finger, and 15 fingers with 4 dummies of each type), and four with an even count of fingers (2 fingers of an NMOS, 14 fingers with 4 dummies, and the residue amplifier's P1 and P3)
    * - rings
      - eight ringed transistors with rings of 0.3 µm to 1.0 µm, and four at the edges (1.5 µm rings of each type, the smallest p box of 4.32 µm x 3.345 µm and an n ring around 30 µm x 30 µm)
    * - inverters
@@ -161,7 +161,7 @@ Signed-off cells
    * - banks
      - 7-bit banks of 1.24 µm units with plain, quarter-unit and coupled (12 µm coupling MIM) low steps, all shielded, the 7-bit bank with shared plates, five banks at the edges (1, 3, 4 and 5 bits, units of 1.145 µm and 2 µm, switches of 0.35 µm and 1 µm, a 40 µm coupling MIM, the widest shielded bank), and four sizes that a probe of random sizes once found failing DRC
 
-A bare ``guardring`` cell has no device and is not listed. ``signoff run signoff/primitives.toml`` at commit fd39e26 on 2026-12-20, outside CI on eight cores, passed drc, lvs, pex, lef, rebuilt and both faults on all 61 cells, and 60 of the 65 bench rows. The five open rows are the shared bank's two step rows and the drains of three pairs. The areas below are its ``area_um2`` figures.
+A bare ``guardring`` cell has no device and is not listed. ``signoff run signoff/primitives.toml`` at commit fd39e26 on 2026-12-20, outside CI on eight cores, passed drc, lvs, pex, lef, rebuilt and both faults on all 61 cells of that day, and 60 of the 65 bench rows. The five open rows are the shared bank's two step rows and the drains of three pairs. The areas below are its ``area_um2`` figures. The four even pairs were added on 2026-12-21. A run of that day with ``-j 3`` passed drc, lvs, pex and lef on all 65 cells and their balance rows, whose drains agree within 0.00001 fF and gates within 0.0035 fF, and left the same five rows open. Their areas come from that run.
 
 .. list-table:: Areas of the listed cells
    :header-rows: 1
@@ -214,6 +214,14 @@ A bare ``guardring`` cell has no device and is not listed. ``signoff run signoff
      - 187.7
    * - ``diffpair_p_w0p3_l0p13_f15_d4``
      - 191.4
+   * - ``diffpair_n_w1_l0p13_f2_d1``
+     - 71.8
+   * - ``diffpair_p_w0p3_l0p13_f14_d4``
+     - 183.6
+   * - ``diffpair_p_w1p56_l0p3_f4_d1``
+     - 126.9
+   * - ``diffpair_p_w2p08_l0p3_f2_d1``
+     - 109.4
    * - ``ringmos_p_6x4_w0p3``
      - 31.0
    * - ``ringmos_p_9x6_w0p5``

@@ -4,6 +4,7 @@ import sys
 
 from insetcells import cells
 from insetcells.blocks.residue_amp import bench as residue_amp_bench
+from insetcells.blocks.residue_amp import layout as residue_amp_layout
 from insetcells.blocks.residue_amp import schematic as residue_amp
 
 
@@ -21,8 +22,10 @@ def build(root, chosen=None):
 
 
 def build_blocks(root):
-    """Write the views of the blocks, which have a schematic and no layout yet."""
-    residue_amp.write(root)
+    """Write the schematic, layout and LEF of each block, and the amplifier's testbench deck."""
+    parameters = residue_amp.load()
+    residue_amp.write(root, parameters)
+    residue_amp_layout.write(root, parameters)
     testbench = pathlib.Path(root) / "benches" / "residue_amp" / "testbench.spice"
     testbench.parent.mkdir(parents=True, exist_ok=True)
     residue_amp_bench.netlist_testbench(output=testbench)

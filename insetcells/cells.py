@@ -46,6 +46,14 @@ PRIMITIVES = [
     DiffPair("nmos", w=0.5, l=0.13, fingers=diffpair.MAX_FINGERS, dummies=diffpair.MAX_DUMMIES),
     DiffPair("pmos", w=0.3, l=0.13, fingers=diffpair.MAX_FINGERS, dummies=diffpair.MAX_DUMMIES),
 
+    # pairs whose rows end in the common source, with no dummy on a drain
+    DiffPair("nmos", w=1.0, l=0.13, fingers=2),
+    DiffPair("pmos", w=0.3, l=0.13, fingers=14, dummies=diffpair.MAX_DUMMIES),
+
+    # the residue amplifier's P1 and P3, whose extracted coupling its sizing reads
+    DiffPair("pmos", w=1.56, l=0.3, fingers=4, dummies=1),
+    DiffPair("pmos", w=2.08, l=0.3, fingers=2, dummies=1),
+
     # rings at the first sizes
     RingCell("p", 6.0, 4.0),
     RingCell("p", 9.0, 6.0, width=0.5),

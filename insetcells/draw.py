@@ -85,6 +85,6 @@ def _cut_line(canvas, spec, across, start, end, size, space, margin, upright):
 
 def via_cut(canvas, lower, x, y):
     """The via cut alone, from metal `lower` to `lower + 1`; the metals are drawn by the caller."""
-    size = tech.TV1_A if lower == 4 else tech.VX_A
+    size = {4: tech.TV1_A, 5: tech.TV2_A}.get(lower, tech.VX_A)
     half = size / 2
     canvas.box(tech.VIAS[lower], x - half, y - half, x + half, y + half)

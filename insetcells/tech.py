@@ -34,6 +34,9 @@ TOPMETAL1 = (126, 0)
 TOPMETAL1_PIN = (126, 2)
 TOPMETAL1_TEXT = (126, 25)
 VMIM = (129, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+TOPMETAL2_PIN = (134, 2)
 PR_BOUNDARY = (189, 4)
 
 # Own marker for matched rows, read by insetcells.checks.layout. Layer 250 is
@@ -110,6 +113,14 @@ TV1_D = 0.42        # TV1.d TopMetal1 enclosure
 TM1_A = 1.64        # TM1.a min width
 TM1_B = 1.64        # TM1.b min space
 
+# TOPVIA2 AND TOPMETAL2
+TV2_A = 0.90        # TV2.a width, min and max
+TV2_B = 1.06        # TV2.b space
+TV2_C = 0.50        # TV2.c TopMetal1 enclosure
+TV2_D = 0.50        # TV2.d TopMetal2 enclosure
+TM2_A = 2.00        # TM2.a min width
+TM2_B = 2.00        # TM2.b min space
+
 # MIM
 MIM_A = 1.14        # MIM.a min width
 MIM_B = 0.60        # MIM.b min space
@@ -123,9 +134,9 @@ LU_A = 20.0         # LU.a P+Activ in NWell to an NWell tie
 LU_B = 20.0         # LU.b N+Activ in PWell to a substrate tie
 
 # METAL STACK, lowest first: (metal, pin, via above)
-METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]
-PINS = [METAL1_PIN, METAL2_PIN, METAL3_PIN, METAL4_PIN, METAL5_PIN, TOPMETAL1_PIN]
-VIAS = [VIA1, VIA2, VIA3, VIA4, TOPVIA1]
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
+PINS = [METAL1_PIN, METAL2_PIN, METAL3_PIN, METAL4_PIN, METAL5_PIN, TOPMETAL1_PIN, TOPMETAL2_PIN]
+VIAS = [VIA1, VIA2, VIA3, VIA4, TOPVIA1, TOPVIA2]
 
 
 def snap(value):

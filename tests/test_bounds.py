@@ -35,7 +35,6 @@ CASES = [
     case(DiffPair, {"l": 10.005}, {"l": 10.0}, "l = 10.005", "0.13 to 10 um"),
     case(DiffPair, {"fingers": 0}, {"fingers": 1}, "fingers = 0", "1 to 15"),
     case(DiffPair, {"fingers": 16}, {"fingers": 15}, "fingers = 16", "1 to 15"),
-    case(DiffPair, {"fingers": 2}, {"fingers": 3}, "fingers", "odd"),
     case(DiffPair, {"dummies": 0}, {"dummies": 1}, "dummies = 0", "1 to 4"),
     case(DiffPair, {"dummies": 5}, {"dummies": 4}, "dummies = 5", "1 to 4"),
     case(DiffPair, {"kind": "cmos"}, {"kind": "pmos"}, "kind", "'nmos' or 'pmos'"),

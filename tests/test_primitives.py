@@ -25,11 +25,23 @@ def test_every_primitive_is_on_the_grid():
                     assert point.x % step == 0 and point.y % step == 0, (cell.name, point)
 
 
-def test_pair_rejects_even_fingers_and_missing_dummies():
-    with pytest.raises(ValueError):
-        diffpair.DiffPair("nmos", 1.0, 0.13, fingers=2)
+def test_pair_rejects_missing_dummies():
     with pytest.raises(ValueError):
         diffpair.DiffPair("nmos", 1.0, 0.13, fingers=1, dummies=0)
+
+
+@pytest.mark.parametrize("fingers", [2, 4])
+def test_pair_of_even_fingers_keeps_its_dummies_off_the_drains(fingers):
+    row = diffpair.DiffPair("nmos", 1.0, 0.13, fingers=fingers, dummies=2).row("A", "B")
+    assert row.strips[:3] == ["S", "S", "S"] and row.strips[-3:] == ["S", "S", "S"]
+    assert row.strips.count("DA") == row.strips.count("DB") == fingers // 2
+    assert all(row.gates[index] == "S" for index in row.dummies)
+
+
+@pytest.mark.parametrize("fingers", [1, 3])
+def test_pair_of_odd_fingers_puts_its_dummies_on_the_drains(fingers):
+    row = diffpair.DiffPair("nmos", 1.0, 0.13, fingers=fingers).row("A", "B")
+    assert (row.strips[0], row.strips[-1]) == ("DA", "DB")
 
 
 def test_row_rejects_bad_sizes_and_loose_dummies():

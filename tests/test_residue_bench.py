@@ -1,3 +1,4 @@
+import fcntl
 import json
 import math
 import pathlib
@@ -11,6 +12,7 @@ from insetcells.blocks.residue_amp.bench import BenchError
 
 CASES = pathlib.Path(__file__).parent / "cases"
 STANDIN = CASES / "residue_amp_standin.spice"
+EXTRACTED = CASES / "residue_amp_extracted_standin.spice"
 TWO = bench.names(2)
 
 
@@ -268,19 +270,131 @@ def test_cm_shift_refuses_nan():
         bench.shift(300.0, math.nan, 301.0)
 
 
-# PREDICTED CODE
-def test_predicted_code(tmp_path):
+# NETLIST KIND
+def test_kind_of_the_stand_ins():
+    assert bench.netlist_kind(STANDIN) == bench.SCHEMATIC
+    assert bench.netlist_kind(EXTRACTED) == bench.EXTRACTED
+
+
+@pytest.mark.parametrize("count, kind", [(26, bench.SCHEMATIC), (27, None)])
+def test_capacitors_just_past_the_mos_count_without_areas(tmp_path, count, kind):
+    lines = STANDIN.read_text().splitlines()
+    extra = [f"Cw{index} OUTP VSS 1f" for index in range(count - 2)]
+    netlist = tmp_path / "capacitors.spice"
+    netlist.write_text("\n".join(lines[:-1] + extra + lines[-1:]) + "\n")
+    if kind:
+        assert bench.netlist_kind(netlist) == kind
+    else:
+        with pytest.raises(BenchError, match="27 capacitors for 26 MOS lines"):
+            bench.netlist_kind(netlist)
+
+
+def test_kind_reads_continued_lines(tmp_path):
+    continued = tmp_path / "continued.spice"
+    continued.write_text(EXTRACTED.read_text().replace(" ad=", "\n+ ad="))
+    assert bench.netlist_kind(continued) == bench.EXTRACTED
+
+
+def areas_dropped_once(text):
+    return text.replace("ad=0.51p pd=4.02u as=0.51p ps=4.02u ", "", 1)
+
+
+def areas_added_once(text):
+    return text.replace("w=2u l=0.13u ng=2", "ad=0.51p as=0.51p w=2u l=0.13u ng=2", 1)
+
+
+@pytest.mark.parametrize("source, change, message", [
+    (EXTRACTED, areas_dropped_once, "25 of 26 MOS lines"),
+    (STANDIN, areas_added_once, "1 of 26 MOS lines"),
+    (EXTRACTED, lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("C")),
+     "no wiring capacitor"),
+    (EXTRACTED, lambda text: text.replace(" ad=", " xd=").replace(" as=", " xs="),
+     "says the netlist was extracted"),
+    (STANDIN, lambda text: text.replace("stand-in for residue_amp", "residue_amp, extracted by Magic"),
+     "says the netlist was extracted"),
+    (STANDIN, lambda text: text.replace("sg13_lv_", "other_"), "no sg13 MOS line"),
+    (EXTRACTED, lambda text: text.replace(".ends residue_amp", ""), "has no .ends"),
+])
+def test_garbled_netlist_has_no_kind(tmp_path, source, change, message):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(change(source.read_text()))
+    with pytest.raises(BenchError, match=message):
+        bench.netlist_kind(garbled)
+
+
+# PREDICTED CODES
+def parameter_set(tmp_path, data):
     path = tmp_path / "residue_amp.json"
-    assert bench.predicted_code("tt_27", path)[0] == 64
-    path.write_text(json.dumps({"p1": {}}))
-    code, note = bench.predicted_code("tt_27", path)
-    assert code == 64 and note.startswith("note:") and " = " not in note
-    path.write_text(json.dumps({"predicted_code": {"tt_27": 71}}))
-    assert bench.predicted_code("tt_27", path) == (71, None)
-    assert bench.predicted_code("ss_0", path)[0] == 64
-    path.write_text(json.dumps({"predicted_code": {"tt_27": 128}}))
-    with pytest.raises(ValueError, match="128"):
-        bench.predicted_code("tt_27", path)
+    path.write_text(data if isinstance(data, str) else json.dumps(data))
+    return path
+
+
+def test_predicted_codes_of_both_kinds(tmp_path):
+    path = parameter_set(tmp_path, {"predicted_code": {"tt_27": 49}, "predicted_code_extracted": {"tt_27": 77}})
+    assert bench.predicted_codes("tt_27", path) == {bench.SCHEMATIC: 49, bench.EXTRACTED: 77}
+
+
+def test_committed_parameter_set_predicts_every_corner():
+    for corner in ("tt_0", "tt_27", "tt_85", "ff_0", "ff_27", "ff_85", "ss_0", "ss_27", "ss_85"):
+        assert set(bench.predicted_codes(corner)) == {bench.SCHEMATIC, bench.EXTRACTED}
+
+
+@pytest.mark.parametrize("data, message", [
+    ({"predicted_code": {"tt_27": 49}}, "no predicted_code_extracted for tt_27"),
+    ({"predicted_code_extracted": {"tt_27": 77}}, "no predicted_code for tt_27"),
+    ({"predicted_code": {"ss_0": 49}, "predicted_code_extracted": {"tt_27": 77}}, "no predicted_code for tt_27"),
+    ({"predicted_code": {"tt_27": 128}, "predicted_code_extracted": {"tt_27": 77}}, "128"),
+    ({"predicted_code": {"tt_27": 49}, "predicted_code_extracted": {"tt_27": -1}}, "-1"),
+    ({"predicted_code": {"tt_27": 49.0}, "predicted_code_extracted": {"tt_27": 77}}, "49.0"),
+    ({"predicted_code": [49], "predicted_code_extracted": {"tt_27": 77}}, "no predicted_code"),
+    ("[49, 77]", "no predicted_code"),
+    ('{"predicted_code": {"tt_27": 49', "not JSON"),
+])
+def test_garbled_parameter_set_fails(tmp_path, data, message):
+    with pytest.raises(ValueError, match=message):
+        bench.predicted_codes("tt_27", parameter_set(tmp_path, data))
+
+
+def test_missing_parameter_set_fails(tmp_path):
+    with pytest.raises(ValueError, match="no parameter set"):
+        bench.predicted_codes("tt_27", tmp_path / "none.json")
+
+
+# HEADER WITHOUT MISMATCH
+NOMINAL_HEADER = CASES / "residue_header_tt_0.spice"
+SAMPLE_HEADER = CASES / "residue_header_tt_0_sample_7.spice"
+
+
+def test_sample_header_without_mismatch_is_the_nominal_one():
+    plain = bench.without_mismatch(SAMPLE_HEADER.read_text()).splitlines()
+    nominal = NOMINAL_HEADER.read_text().splitlines()
+    assert [index for index, (one, other) in enumerate(zip(plain, nominal)) if one != other] == [0, 8]
+    assert plain[8] == ".option seed=7 "
+    assert bench.without_mismatch(NOMINAL_HEADER.read_text()) == NOMINAL_HEADER.read_text()
+
+
+def test_nominal_setup_of_a_sample(tmp_path):
+    sample = bench.Setup(netlist=STANDIN, folder=tmp_path / "run", corner="tt_0", header=SAMPLE_HEADER)
+    plain = bench.nominal(sample)
+    assert plain.header == tmp_path / "run" / "header_nominal.spice"
+    assert "_mismatch" not in plain.header.read_text()
+    assert plain.runs is sample.runs
+    assert bench.nominal(bench.Setup(netlist=STANDIN, folder=tmp_path, header=NOMINAL_HEADER)).header == NOMINAL_HEADER
+    assert bench.nominal(bench.Setup(netlist=STANDIN, folder=tmp_path)).header is None
+
+
+def test_seed_is_left_out_of_the_key_only_without_mismatch(tmp_path):
+    def key(text):
+        header_path = tmp_path / f"header_{len(list(tmp_path.iterdir()))}.spice"
+        header_path.write_text(text)
+        return bench.calibration_file(bench.Setup(netlist=STANDIN, folder=tmp_path, corner="tt_0",
+                                                  header=header_path))
+
+    nominal, sample = NOMINAL_HEADER.read_text(), SAMPLE_HEADER.read_text()
+    assert key(bench.without_mismatch(sample)) == key(nominal)
+    assert key(sample) != key(sample.replace("seed=7", "seed=8"))
+    assert key(sample) != key(nominal)
+    assert key(nominal.replace("vcm_in=0.45", "vcm_in=0.46")) != key(nominal)
 
 
 # COMMANDS
@@ -289,6 +403,15 @@ def fake_block(gain, calls=None):
         if calls is not None:
             calls.append(tag)
         return [(gain * vin + 0.2, 300.0 + 40 * (vcm - 0.45)) for code, vin, vcm in entries]
+    return simulate
+
+
+def banked(crossing, calls=None):
+    """A block whose gain falls by 0.0146 a code and passes 4.0 at `crossing`."""
+    def simulate(setup, entries, tag):
+        if calls is not None:
+            calls.append([code for code, _, _ in entries])
+        return [((4.0 + 0.0146 * (crossing - code)) * vin, 300.0) for code, vin, vcm in entries]
     return simulate
 
 
@@ -335,6 +458,26 @@ def test_missing_netlist_fails(tmp_path):
     assert bench.main(["cm", "--code", "64", "--netlist", str(tmp_path / "none.spice"), "--dir", str(tmp_path)]) == 1
 
 
+@pytest.mark.parametrize("netlist, kind", [(STANDIN, "schematic"), (EXTRACTED, "extracted")])
+def test_calibration_starts_from_the_prediction_for_the_kind(monkeypatch, tmp_path, capsys, netlist, kind):
+    predicted = bench.predicted_codes("tt_27")[kind]
+    calls = []
+    monkeypatch.setattr(bench, "simulate", banked(predicted + 0.3, calls))
+    assert bench.main(["gain", "--netlist", str(netlist), "--dir", str(tmp_path), "--corner", "tt_27"]) == 0
+    out = capsys.readouterr().out
+    assert f"note: {kind} netlist, calibration starts from the predicted code {predicted}" in out
+    assert calls[0] == [predicted - 6] * 2 + [predicted + 6] * 2
+    assert figures(out)["code"] == str(predicted)
+
+
+def test_bench_without_predictions_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(bench, "simulate", fake_block(4.0))
+    (tmp_path / "residue_amp.json").write_text(json.dumps({"predicted_code": {"tt_27": 49}}))
+    monkeypatch.setattr(bench, "PARAMETERS", tmp_path / "residue_amp.json")
+    assert bench.main(["cm", "--netlist", str(STANDIN), "--dir", str(tmp_path), "--corner", "tt_27"]) == 1
+    assert "no predicted_code_extracted for tt_27" in capsys.readouterr().err
+
+
 def test_cm_command_prints_its_figures(monkeypatch, tmp_path, capsys):
     calls = []
     monkeypatch.setattr(bench, "simulate", fake_block(4.0, calls))
@@ -370,7 +513,29 @@ def test_second_bench_reads_the_kept_calibration(monkeypatch, tmp_path):
     second = bench.calibrated(setup, out=notes.append)
     assert len(calls) == count
     assert (second.code, second.gain, second.table) == (first.code, first.gain, first.table)
-    assert notes and notes[0].startswith("note: calibration read from")
+    assert notes == [f"note: schematic netlist, calibration read from {bench.calibration_file(setup).name}"]
+
+
+def test_calibration_runs_under_the_lock_of_its_key(monkeypatch, tmp_path):
+    """A bench started while another calibrates waits for the lock and then reads the kept result."""
+    setup = bench.Setup(netlist=STANDIN, folder=tmp_path, corner="tt_27")
+    lock = bench.calibration_file(setup).with_suffix(".lock")
+    block, seen = fake_block(4.0), []
+
+    def probing(setup, entries, tag):
+        with open(lock, "w") as other:
+            try:
+                fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                seen.append("free")
+            except BlockingIOError:
+                seen.append("held")
+        return block(setup, entries, tag)
+
+    monkeypatch.setattr(bench, "simulate", probing)
+    result = bench.calibrated(setup, out=lambda line: None)
+    assert seen == ["held"] * result.calls
+    with open(lock, "w") as other:
+        fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)
 
 
 def test_other_corner_or_header_calibrates_again(monkeypatch, tmp_path):
@@ -378,9 +543,9 @@ def test_other_corner_or_header_calibrates_again(monkeypatch, tmp_path):
     typical = bench.Setup(netlist=STANDIN, folder=tmp_path, corner="tt_27")
     slow = bench.Setup(netlist=STANDIN, folder=tmp_path, corner="ss_85")
     assert bench.calibration_file(typical) != bench.calibration_file(slow)
-    seeded = tmp_path / "header.spice"
-    seeded.write_text(bench.header("tt_27").replace("seed=1", "seed=2"))
-    assert bench.calibration_file(bench.Setup(netlist=STANDIN, folder=tmp_path, corner="tt_27", header=seeded)) \
+    warmer = tmp_path / "header.spice"
+    warmer.write_text(bench.header("tt_27").replace(".temp 27", ".temp 28"))
+    assert bench.calibration_file(bench.Setup(netlist=STANDIN, folder=tmp_path, corner="tt_27", header=warmer)) \
         != bench.calibration_file(typical)
 
 

@@ -49,7 +49,7 @@ def test_each_d_node_carries_a_bank(devices):
                     and d.nets[1].startswith("SW")]
         tops = [d for d in devices.values() if d.model == "cap_cmim" and d.nets[0] == f"D{side}"]
         assert len(switches) == 34
-        assert len(tops) == 34 + 2          # units, the spare and the fixed MIM
+        assert len(tops) == 34 + 1          # units and the spare; the stand-in MIM lives only in the pre-layout netlist
 
 
 @pytest.mark.parametrize("edit, message", [

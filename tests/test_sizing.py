@@ -169,11 +169,16 @@ def test_predicted_gain_agrees_with_the_bench(bench_at_prediction):
 
 
 def block_netlist(tmp_path_factory):
-    netlist = bench.SCHEMATIC_NETLIST
-    if netlist.is_file():
-        return netlist
-    folder = tmp_path_factory.mktemp("block")
-    return schematic.write(folder, PARAMETERS)["netlist"]
+    # The drawn netlist lacks the bank's TopMetal1 sheet, so the predictions are checked on the
+    # pre-layout netlist, written afresh so that it follows the committed parameter set.
+    return schematic.write(tmp_path_factory.mktemp("block"), PARAMETERS)["prelayout"]
+
+
+def test_benches_run_on_the_prelayout_netlist(tmp_path_factory):
+    netlist = block_netlist(tmp_path_factory)
+    names = [line.split()[0] for line in netlist.read_text().splitlines() if line.strip()]
+    assert netlist.name == f"{schematic.PRELAYOUT}.spice"
+    assert {"XCFP", "XCFN"} <= set(names)
 
 
 def test_predicted_time_at_ss_27_agrees_with_the_bench(tmp_path_factory):

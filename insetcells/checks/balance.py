@@ -11,12 +11,18 @@ from dataclasses import dataclass, field
 LIMIT = 0.2             # fF
 FEMTO = 1e-15
 EMPTY_AREA = 1e-50      # m2, the kit computes the diffusions at or below this source area
+EPSILON_0 = 8.8541878176e-12    # F/m, as PSP 103 defines it
+SCALE_LENGTH = 1e-6     # m, PSP's LEN and WEN
 
-# KIT MODEL CARD
+# KIT MODEL CARDS
 MODEL_FOLDER = ("ihp-sg13g2", "libs.tech", "ngspice", "models")
 CORNER_FILE = "cornerMOSlv.lib"
 CORNER = "mos_tt"
 MODELS = {"sg13_lv_nmos": "sg13g2_lv_nmos_psp", "sg13_lv_pmos": "sg13g2_lv_pmos_psp"}
+CAP_CORNER_FILE = "cornerCAP.lib"
+CAP_CORNER = "cap_typ"
+MIM = "cap_cmim"
+MIM_MODEL = "cmim_core"
 
 # ENGINEERING UNITS
 SCALES = {
@@ -25,6 +31,20 @@ SCALES = {
 }
 UNITS = ("", "f", "m", "ohm", "h", "s")
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)", re.IGNORECASE)
+
+# FIGURES OF THE SIGN-OFF BENCHES
+# A balance figure is the unsigned difference of two nets, a coupling figure the sum of
+# the extracted capacitors between two nets.
+BALANCES = {
+    "pair": (("drains_ff", "DA", "DB"), ("gates_ff", "GA", "GB")),
+    "residue_amp": (("d_ff", "DP", "DN"), ("x_ff", "XP", "XN"), ("out_ff", "OUTP", "OUTN"), ("in_ff", "INP", "INN")),
+}
+COUPLINGS = {
+    "pair": (),
+    "residue_amp": (("c_dp_dn_ff", "DP", "DN"), ("c_dp_yp_ff", "DP", "YP"), ("c_dn_yn_ff", "DN", "YN"),
+                    ("c_dp_outp_ff", "DP", "OUTP"), ("c_dn_outn_ff", "DN", "OUTN"),
+                    ("c_dp_t1_ff", "DP", "T1"), ("c_dn_t1_ff", "DN", "T1")),
+}
 
 
 class BalanceError(Exception):
@@ -64,11 +84,21 @@ class Device:
 
 
 @dataclass
+class Mim:
+    name: str
+    nodes: tuple            # top and bottom plate
+    params: dict
+    line: int
+
+
+@dataclass
 class Netlist:
     path: pathlib.Path
     name: str               # of the subcircuit, else the file stem
     capacitors: list = field(default_factory=list)
     devices: list = field(default_factory=list)
+    mims: list = field(default_factory=list)
+    resistors: list = field(default_factory=list)   # (name, nodes, line)
     others: list = field(default_factory=list)      # (name, model, nodes, line) of other subcircuits
     nets: set = field(default_factory=set)
 
@@ -101,6 +131,13 @@ def split_card(line):
             return positional, None
         params[key.lower()] = value
     return positional, params
+
+
+def read_values(params, where):
+    try:
+        return {key: parse_value(value) for key, value in params.items()}
+    except ValueError as error:
+        raise BalanceError(f"{where}: {error}") from None
 
 
 def read_netlist(path):
@@ -150,6 +187,8 @@ def read_netlist(path):
             netlist.nets.update(nodes)
             if letter == "c":
                 netlist.capacitors.append(Capacitor(positional[0], nodes, value))
+            else:
+                netlist.resistors.append((positional[0], nodes, number))
             continue
 
         # DEVICES
@@ -159,21 +198,49 @@ def read_netlist(path):
             model = positional[-1].lower()
             nodes = tuple(node.lower() for node in positional[1:-1])
             netlist.nets.update(nodes)
+            if model == MIM:
+                if len(nodes) != 2:
+                    raise BalanceError(f"{where}: {model} takes two nodes, found {len(nodes)}")
+                netlist.mims.append(Mim(positional[0], nodes, read_values(params, where), number))
+                continue
             if model not in MODELS:
                 netlist.others.append((positional[0], model, nodes, number))
                 continue
             if len(nodes) != 4:
                 raise BalanceError(f"{where}: {model} takes four nodes, found {len(nodes)}")
-            try:
-                values = {key: parse_value(value) for key, value in params.items()}
-            except ValueError as error:
-                raise BalanceError(f"{where}: {error}") from None
-            netlist.devices.append(Device(positional[0], model, nodes, values, number))
+            netlist.devices.append(Device(positional[0], model, nodes, read_values(params, where), number))
             continue
 
         raise BalanceError(f"{where}: element {positional[0]!r} is not a capacitor, resistor or subcircuit")
 
     return netlist
+
+
+def require_nets(netlist, nets):
+    for net in nets:
+        key = net.lower()
+        if key not in netlist.nets:
+            raise BalanceError(f"net {net} is not in {netlist.path}")
+
+        # A resistor on the net means an RC extraction that splits it into pieces,
+        # and the capacitance of the other pieces would be missed
+        for name, nodes, number in netlist.resistors:
+            if key in nodes:
+                raise BalanceError(f"{name} (line {number}) is a resistor on net {net}, "
+                                   f"so the net is split into pieces; extract capacitance only")
+
+
+def coupling(netlist, first, second):
+    """The extracted capacitors between two nets of a netlist from read_netlist, in either orientation.
+
+    Devices are left out: a junction, a gate overlap or a MIM between the nets is part of the
+    simulated device and already in the schematic.
+    """
+    if first.lower() == second.lower():
+        raise BalanceError(f"coupling of {first} needs two different nets")
+    require_nets(netlist, (first, second))
+    pair = {first.lower(), second.lower()}
+    return [capacitor for capacitor in netlist.capacitors if set(capacitor.nodes) == pair]
 
 
 # MODEL CARD
@@ -217,13 +284,13 @@ def evaluate(text, params, depth=0):
 def model_folder():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise BalanceError("PDK_ROOT is not set, so the kit's model card for the junction part cannot be read")
+        raise BalanceError("PDK_ROOT is not set, so the kit's model cards cannot be read")
     return pathlib.Path(root).joinpath(*MODEL_FOLDER)
 
 
-def read_corner(folder):
-    """Parameters, models and subcircuit defaults of the typical corner, following its includes."""
-    corner = folder / CORNER_FILE
+def read_corner(folder, corner_file=CORNER_FILE, section_name=CORNER):
+    """Parameters, models and subcircuit defaults of one corner section, following its includes."""
+    corner = folder / corner_file
     if not corner.is_file():
         raise BalanceError(f"the kit's model card {corner} is missing")
     params, models, subcircuits, seen = {}, {}, {}, set()
@@ -248,15 +315,15 @@ def read_corner(folder):
                     params[key.lower()] = value
             elif lower.startswith(".model"):
                 name, kind = line.split()[1:3]
-                model = {"kind": kind.lower()}
+                model = {"kind": kind.lower(), "source": source}
                 models[name.lower()] = model
-                for key, value in re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", line):
+                for key, value in re.findall(r"(\w+)\s*=\s*('[^']*'|[^\s()]+)", line):
                     model[key.lower()] = value
 
     lines = logical_lines(corner.read_text(errors="replace"))
-    start = [index for index, (_, line) in enumerate(lines) if line.lower().split()[:2] == [".lib", CORNER]]
+    start = [index for index, (_, line) in enumerate(lines) if line.lower().split()[:2] == [".lib", section_name]]
     if not start:
-        raise BalanceError(f"{corner} has no .lib {CORNER} section")
+        raise BalanceError(f"{corner} has no .lib {section_name} section")
     section = []
     for number, line in lines[start[0] + 1:]:
         if line.lower().startswith(".endl"):
@@ -264,6 +331,17 @@ def read_corner(folder):
         section.append((number, line))
     collect(section, folder, corner)
     return params, models, subcircuits, corner
+
+
+def psp_card(device_model, folder):
+    params, models, subcircuits, corner = read_corner(folder)
+    name = MODELS[device_model]
+    if name not in models:
+        raise BalanceError(f"{name} is not defined in the {CORNER} section of {corner}")
+    card = models[name]
+    if not card["kind"].startswith("psp103"):
+        raise BalanceError(f"{name} is a {card['kind']} model, the check expects PSP 103")
+    return name, card, params, subcircuits, corner
 
 
 @dataclass(frozen=True)
@@ -275,16 +353,14 @@ class Junction:
     drain_perimeter: float
     source: pathlib.Path
 
+    def describe(self):
+        return (f"junction coefficients: {self.model} {CORNER}, bottom {self.area:.5g} F/m2, "
+                f"STI edge {self.perimeter:.5g} F/m, at zero bias and TRJ, from {self.source}")
+
 
 def read_junction(device_model, folder=None):
     folder = pathlib.Path(folder) if folder else model_folder()
-    params, models, _, corner = read_corner(folder)
-    name = MODELS[device_model]
-    if name not in models:
-        raise BalanceError(f"{name} is not defined in the {CORNER} section of {corner}")
-    card = models[name]
-    if not card["kind"].startswith("psp103"):
-        raise BalanceError(f"{name} is a {card['kind']} model, the junction reading expects PSP 103")
+    name, card, params, _, corner = psp_card(device_model, folder)
 
     def value(key):
         if key not in card:
@@ -348,6 +424,13 @@ def kit_diffusions(width, fingers, z1, z2, wmin):
     }
 
 
+def device_fingers(device, default):
+    fingers = device.params.get("ng", default)
+    if not math.isfinite(fingers) or fingers < 1 or fingers != int(fingers):
+        raise BalanceError(f"{device.name} (line {device.line}) has ng={fingers:g}, not a whole number of fingers")
+    return fingers
+
+
 def simulated_diffusions(device, rule):
     """The four diffusions of a device as the kit's subcircuit passes them to PSP."""
     if "as" not in device.params:
@@ -359,83 +442,268 @@ def simulated_diffusions(device, rule):
     # Instance values of z1, z2, wmin and ng override the .subckt line, as in any subcircuit call
     if "w" not in device.params:
         raise BalanceError(f"{device.name} (line {device.line}) has as=0 and no w")
-    fingers = device.params.get("ng", rule.fingers)
-    if not math.isfinite(fingers) or fingers < 1 or fingers != int(fingers):
-        raise BalanceError(f"{device.name} (line {device.line}) has ng={fingers:g}, not a whole number of fingers")
+    fingers = device_fingers(device, rule.fingers)
     return kit_diffusions(device.params["w"], fingers,
                           device.params.get("z1", rule.z1), device.params.get("z2", rule.z2),
                           device.params.get("wmin", rule.wmin)), True
 
 
+# GATE OXIDE
+OXIDE_KEYS = ("swgeo", "lvaro", "lvarl", "lvarw", "lap", "wvaro", "wvarl", "wvarw", "wot", "dlq", "dwq",
+              "toxo", "epsroxo", "lov", "toxovo", "cgbovl", "cfrw")
+
+
+@dataclass(frozen=True)
+class Oxide:
+    """PSP's global card, whose oxide values depend on the instance's ng and pre_layout."""
+    model: str
+    device: str
+    source: pathlib.Path
+    card: dict
+    params: dict
+    defaults: dict
+
+    def context(self, device):
+        context = dict(self.params)
+        context.update(self.defaults)
+        context.update({key: repr(value) for key, value in device.params.items()})
+        return context
+
+    def value(self, key, context):
+        if key not in self.card:
+            raise BalanceError(f"{self.model} has no {key} in {self.source}")
+        try:
+            return evaluate(self.card[key], context)
+        except BalanceError as error:
+            raise BalanceError(f"{key} of {self.model} in {self.source}: {error}") from None
+
+    def describe(self):
+        toxo = self.value("toxo", dict(self.params) | dict(self.defaults))
+        return (f"gate oxide: {self.model} {CORNER}, TOXO {toxo / 1e-9:.5g} nm, channel, overlaps, fringes "
+                f"and gate-bulk overlap taken whole, from {self.source}")
+
+    def branches(self, device):
+        """Gate-to-source, gate-to-drain and gate-to-bulk capacitance in F.
+
+        Each is PSP's local oxide capacitance, the most that the gate presents at any bias,
+        with the channel split evenly between source and drain as in strong inversion at
+        zero drain voltage.
+        """
+        for key in ("w", "l"):
+            if key not in device.params:
+                raise BalanceError(f"{device.name} (line {device.line}) has no {key}, so its gate cannot be sized")
+        context = self.context(device)
+        value = {key: self.value(key, context) for key in OXIDE_KEYS}
+        if value["swgeo"] != 1:
+            raise BalanceError(f"{self.model} has swgeo={value['swgeo']:g}, the check reads the global card (1) only")
+        fingers = device_fingers(device, evaluate(context.get("ng", "1"), context))
+
+        # Geometry as PSP 103 scales it for one finger
+        length, finger = device.params["l"], device.params["w"] / fingers
+        inverse_length, inverse_width = SCALE_LENGTH / length, SCALE_LENGTH / finger
+        length_change = value["lvaro"] * (1 + value["lvarl"] * inverse_length) * (1 + value["lvarw"] * inverse_width)
+        width_change = value["wvaro"] * (1 + value["wvarl"] * inverse_length) * (1 + value["wvarw"] * inverse_width)
+        channel_length = max(length + length_change - 2 * value["lap"] + value["dlq"], 1e-9)
+        channel_width = max(finger + width_change - 2 * value["wot"] + value["dwq"], 1e-9)
+        outer_length = max(length + length_change + value["dlq"], 1e-9)
+        outer_width = max(finger + width_change + value["dwq"], 1e-9)
+
+        permittivity = EPSILON_0 * value["epsroxo"]
+        channel = max(permittivity * channel_width * channel_length / value["toxo"], 0)
+        overlap = max(permittivity * channel_width * value["lov"] / value["toxovo"], 0)
+        fringe = max(value["cfrw"] * outer_width / SCALE_LENGTH, 0)
+        overlap_drain, fringe_drain = overlap, fringe
+        if "swjunasym" in self.card and self.value("swjunasym", context) != 0:
+            overlap_drain = max(permittivity * channel_width * self.value("lovd", context)
+                                / self.value("toxovdo", context), 0)
+            fringe_drain = max(self.value("cfrdw", context) * outer_width / SCALE_LENGTH, 0)
+        bulk = max(value["cgbovl"] * outer_length / SCALE_LENGTH, 0)
+
+        scale = device.params.get("m", 1.0) * fingers
+        return {"source": scale * (channel / 2 + overlap + fringe),
+                "drain": scale * (channel / 2 + overlap_drain + fringe_drain),
+                "bulk": scale * bulk}
+
+
+def read_oxide(device_model, folder=None):
+    folder = pathlib.Path(folder) if folder else model_folder()
+    name, card, params, subcircuits, corner = psp_card(device_model, folder)
+    if device_model not in subcircuits:
+        raise BalanceError(f"the {CORNER} section of {corner} defines no .subckt {device_model}, "
+                           f"so the instance defaults of its gate are unknown")
+    defaults, _ = subcircuits[device_model]
+    return Oxide(name, device_model, card["source"], card, params, defaults)
+
+
+# MIM CAPACITOR
+@dataclass(frozen=True)
+class MimCard:
+    area: float             # F/m2
+    edge: float             # F/m of perimeter
+    source: pathlib.Path
+
+    def describe(self):
+        return (f"MIM: {MIM_MODEL} {CAP_CORNER}, {self.area:.5g} F/m2 and {self.edge:.5g} F/m of perimeter, "
+                f"from {self.source}")
+
+    def farads(self, mim):
+        for key in ("w", "l"):
+            if key not in mim.params:
+                raise BalanceError(f"{mim.name} (line {mim.line}) is a {MIM} without {key}")
+        width, length = mim.params["w"], mim.params["l"]
+        if not (width > 0 and length > 0):
+            raise BalanceError(f"{mim.name} (line {mim.line}) has a plate of {width:g} by {length:g} m")
+        return mim.params.get("m", 1.0) * (self.area * width * length + self.edge * 2 * (width + length))
+
+
+def read_mim(folder=None):
+    """The kit's cap_cmim, whose core is a SPICE capacitor model on plates given in micrometres."""
+    folder = pathlib.Path(folder) if folder else model_folder()
+    params, models, subcircuits, corner = read_corner(folder, CAP_CORNER_FILE, CAP_CORNER)
+    if MIM not in subcircuits:
+        raise BalanceError(f"the {CAP_CORNER} section of {corner} defines no .subckt {MIM}")
+    if MIM_MODEL not in models:
+        raise BalanceError(f"the {CAP_CORNER} section of {corner} defines no .model {MIM_MODEL}")
+    card = models[MIM_MODEL]
+
+    def value(key, table, where):
+        if key not in table:
+            raise BalanceError(f"{where} has no {key} in {card['source']}")
+        try:
+            return evaluate(table[key], params)
+        except BalanceError as error:
+            raise BalanceError(f"{key} of {where} in {card['source']}: {error}") from None
+
+    # cap_cmim hands the model w/sf and l/sf, so CJ is per sf squared and CJSW per sf
+    plate = value("sf", params, MIM)
+    return MimCard(value("cj", card, MIM_MODEL) / plate ** 2, value("cjsw", card, MIM_MODEL) / plate, card["source"])
+
+
 # MEASUREMENT
+class Kit:
+    """The kit's cards that a measurement reads, each read once."""
+
+    def __init__(self, folder=None):
+        self.folder = pathlib.Path(folder) if folder else None
+        self.junctions, self.oxides, self.rules, self.mim = {}, {}, {}, None
+
+    def path(self):
+        return self.folder or model_folder()
+
+    def junction(self, model):
+        if model not in self.junctions:
+            self.junctions[model] = read_junction(model, self.path())
+        return self.junctions[model]
+
+    def oxide(self, model):
+        if model not in self.oxides:
+            self.oxides[model] = read_oxide(model, self.path())
+        return self.oxides[model]
+
+    def rule(self, model):
+        if model not in self.rules:
+            self.rules[model] = read_diffusion_rule(model, self.path())
+        return self.rules[model]
+
+    def capacitor(self):
+        if self.mim is None:
+            self.mim = read_mim(self.path())
+        return self.mim
+
+    @property
+    def cards(self):
+        return [*self.junctions.values(), *self.oxides.values(), *([self.mim] if self.mim else [])]
+
+
 @dataclass
 class Reading:
     net: str
     wiring: float           # fF
     junction: float         # fF
-    capacitors: int
-    diffusions: int
+    gate: float = 0.0       # fF
+    mim: float = 0.0        # fF
+    capacitors: int = 0
+    diffusions: int = 0
+    gates: int = 0          # devices whose oxide couples to the net
+    mims: int = 0
     recomputed: list = field(default_factory=list)     # names of devices written with as=0
 
     @property
     def total(self):
-        return self.wiring + self.junction
+        return self.wiring + self.junction + self.gate + self.mim
 
 
-def measure(netlist, nets, folder=None):
-    for net in nets:
-        if net.lower() not in netlist.nets:
-            raise BalanceError(f"net {net} is not in {netlist.path}")
+def across(node, other, key):
+    """True when a capacitor between the two nodes charges from the net."""
+    return (node == key) != (other == key)
 
-    junctions, rules = {}, {}
+
+def measure(netlist, nets, kit=None):
+    """Capacitance of each net to every other net held at AC ground, as the kit simulates it."""
+    kit = kit if isinstance(kit, Kit) else Kit(kit)
+    require_nets(netlist, nets)
     readings = []
     for net in nets:
         key = net.lower()
 
         # A capacitor from the net to itself holds no charge, so it is skipped
-        wiring = [capacitor for capacitor in netlist.capacitors
-                  if key in capacitor.nodes and capacitor.nodes[0] != capacitor.nodes[1]]
+        wiring = [capacitor for capacitor in netlist.capacitors if across(*capacitor.nodes, key)]
         if not wiring:
             raise BalanceError(f"no extracted capacitor on net {net} in {netlist.path}, was it extracted with parasitics?")
         for name, model, nodes, number in netlist.others:
             if key in nodes:
                 raise BalanceError(f"{name} (line {number}) on net {net} is a {model}, whose capacitance this check cannot add")
+        reading = Reading(net, sum(capacitor.farads for capacitor in wiring) / FEMTO, 0.0, capacitors=len(wiring))
 
-        # The kit's subcircuit drops the extracted as, ad, ps and pd of a device
-        # written with as=0 (Magic does so on many dummies) and computes all four
-        # from w and ng. Simulation sees those, so the check takes them too.
-        junction, diffusions, recomputed = 0.0, 0, []
         for device in netlist.devices:
-            drain, _, source, _ = device.nodes
-            if key not in (drain, source):
+            drain, gate, source, bulk = device.nodes
+            if key not in device.nodes:
                 continue
-            if "as" in device.params and device.params["as"] <= EMPTY_AREA and device.model not in rules:
-                rules[device.model] = read_diffusion_rule(device.model, folder)
-            values, computed = simulated_diffusions(device, rules.get(device.model))
-            if computed:
-                recomputed.append(device.name)
+            if device.params.get("rfmode", 0) != 0:
+                raise BalanceError(f"{device.name} (line {device.line}) on net {net} has rfmode set, "
+                                   f"which selects the RF card that this check does not read")
 
-            for node, area_key, perimeter_key in ((drain, "ad", "pd"), (source, "as", "ps")):
-                if node != key:
-                    continue
-                missing = [name for name in (area_key, perimeter_key) if name not in values]
-                if missing:
-                    raise BalanceError(f"{device.name} (line {device.line}) on net {net} has no {' or '.join(missing)}")
-                if device.model not in junctions:
-                    junctions[device.model] = read_junction(device.model, folder)
-                card = junctions[device.model]
-                area, perimeter = (card.drain_area, card.drain_perimeter) if area_key == "ad" else (card.area, card.perimeter)
-                multiplier = device.params.get("m", 1.0)
-                junction += multiplier * (area * values[area_key] + perimeter * values[perimeter_key])
-                diffusions += 1
+            # The kit's subcircuit drops the extracted as, ad, ps and pd of a device
+            # written with as=0 (Magic does so on many dummies) and computes all four
+            # from w and ng. Simulation sees those, so the check takes them too.
+            # A junction lies between its diffusion and the bulk, so a diffusion on
+            # the bulk's own net adds nothing.
+            if across(drain, bulk, key) or across(source, bulk, key):
+                empty = "as" in device.params and device.params["as"] <= EMPTY_AREA
+                values, computed = simulated_diffusions(device, kit.rule(device.model) if empty else None)
+                if computed:
+                    reading.recomputed.append(device.name)
+                card = kit.junction(device.model)
+                for node, area_key, perimeter_key in ((drain, "ad", "pd"), (source, "as", "ps")):
+                    if not across(node, bulk, key):
+                        continue
+                    missing = [name for name in (area_key, perimeter_key) if name not in values]
+                    if missing:
+                        raise BalanceError(f"{device.name} (line {device.line}) on net {net} has no {' or '.join(missing)}")
+                    area, perimeter = ((card.drain_area, card.drain_perimeter) if area_key == "ad"
+                                       else (card.area, card.perimeter))
+                    reading.junction += (device.params.get("m", 1.0)
+                                         * (area * values[area_key] + perimeter * values[perimeter_key]) / FEMTO)
+                    reading.diffusions += 1
 
-        farads = sum(capacitor.farads for capacitor in wiring)
-        readings.append(Reading(net, farads / FEMTO, junction / FEMTO, len(wiring), diffusions, recomputed))
-    return readings, list(junctions.values()), list(rules.values())
+            # The gate's oxide reaches the net wherever one end of a branch is on it
+            sides = [side for side, node in (("source", source), ("drain", drain), ("bulk", bulk))
+                     if across(gate, node, key)]
+            if sides:
+                branches = kit.oxide(device.model).branches(device)
+                reading.gate += sum(branches[side] for side in sides) / FEMTO
+                reading.gates += 1
+
+        for mim in netlist.mims:
+            if across(*mim.nodes, key):
+                reading.mim += kit.capacitor().farads(mim) / FEMTO
+                reading.mims += 1
+        readings.append(reading)
+    return readings, kit
 
 
 # REPORT
-def report(name, readings, junctions, rules=(), limit=LIMIT, out=None):
+def report(name, readings, kit, limit=LIMIT, out=None):
     out = out or sys.stdout
 
     def say(text):
@@ -443,17 +711,18 @@ def report(name, readings, junctions, rules=(), limit=LIMIT, out=None):
 
     for reading in readings:
         say(f"{reading.net} = {reading.total:.3f} fF (wiring {reading.wiring:.3f} fF from {reading.capacitors} capacitors, "
-            f"junction {reading.junction:.3f} fF from {reading.diffusions} diffusions)")
-    for card in junctions:
-        say(f"junction coefficients: {card.model} {CORNER}, bottom {card.area:.5g} F/m2, "
-            f"STI edge {card.perimeter:.5g} F/m, at zero bias and TRJ, from {card.source}")
-    if not junctions:
+            f"junction {reading.junction:.3f} fF from {reading.diffusions} diffusions, "
+            f"gate oxide {reading.gate:.3f} fF from {reading.gates} devices, "
+            f"MIM {reading.mim:.3f} fF from {reading.mims} capacitors)")
+    for card in kit.cards:
+        say(card.describe())
+    if not kit.junctions:
         say("junction coefficients: no device diffusion on these nets")
     else:
         for reading in readings:
             names = " ".join(reading.recomputed) or "none"
             say(f"{reading.net} devices with as=0, diffusions computed from w and ng as the kit does: {names}")
-    for rule in rules:
+    for rule in kit.rules.values():
         say(f"diffusion rule: {rule.model} z1 {rule.z1 / 1e-6:g} um, z2 {rule.z2 / 1e-6:g} um, "
             f"wmin {rule.wmin / 1e-6:g} um, ng {rule.fingers:g} unless given, from {rule.source}")
 
@@ -469,23 +738,31 @@ def report(name, readings, junctions, rules=(), limit=LIMIT, out=None):
 
 
 def figures(argv=None):
-    """Sign-off bench of a matched pair: the drain and gate differences as figures."""
+    """Sign-off bench: the balance figures of a pair or of the residue amplifier."""
     parser = argparse.ArgumentParser(
         prog="python3 -m insetcells.checks.balance figures",
-        description="Print drains_ff and gates_ff of the extracted pair in $SIGNOFF_NETLIST.")
+        description="Print the balance figures, and the couplings, of the extracted netlist in $SIGNOFF_NETLIST.")
+    parser.add_argument("block", nargs="?", default="pair", choices=sorted(BALANCES),
+                        help="the cell whose nets are compared (default: pair, DA against DB and GA against GB)")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     arguments = parser.parse_args(argv)
     if not arguments.netlist:
         print("balance: no netlist given and SIGNOFF_NETLIST is not set", file=sys.stderr)
         return 2
+
+    name = pathlib.Path(arguments.netlist).stem
     try:
         netlist = read_netlist(arguments.netlist)
+        name = netlist.name
+        kit = Kit()
         found = {}
-        for figure, nets in (("drains_ff", ("DA", "DB")), ("gates_ff", ("GA", "GB"))):
-            readings, _, _ = measure(netlist, nets)
+        for figure, first, second in BALANCES[arguments.block]:
+            readings, _ = measure(netlist, (first, second), kit)
             found[figure] = abs(readings[0].total - readings[1].total)
+        for figure, first, second in COUPLINGS[arguments.block]:
+            found[figure] = sum(capacitor.farads for capacitor in coupling(netlist, first, second)) / FEMTO
     except BalanceError as error:
-        print(f"balance: {error}", file=sys.stderr)
+        print(f"{name}: balance: {error}", file=sys.stderr)
         return 2
     for figure, value in found.items():
         print(f"{figure} = {value:.5f}")
@@ -498,7 +775,7 @@ def main(argv=None):
         return figures(argv[1:])
     parser = argparse.ArgumentParser(
         prog="python3 -m insetcells.checks.balance",
-        description="Extracted capacitance balance of the two drains of a matched pair.")
+        description="Extracted capacitance balance of two nets, as the kit simulates the netlist.")
     parser.add_argument("netlist", help="flat SPICE netlist extracted by Magic")
     parser.add_argument("--nets", nargs=2, required=True, metavar="NET", help="the two nets to compare")
     parser.add_argument("--limit", type=float, default=LIMIT, help=f"largest allowed difference in fF (default {LIMIT})")
@@ -514,11 +791,11 @@ def main(argv=None):
         print(f"{pathlib.Path(arguments.netlist).stem}: balance: {error}", file=sys.stderr)
         return 2
     try:
-        readings, junctions, rules = measure(netlist, arguments.nets)
+        readings, kit = measure(netlist, arguments.nets)
     except BalanceError as error:
         print(f"{netlist.name}: balance: {error}", file=sys.stderr)
         return 2
-    return report(netlist.name, readings, junctions, rules, arguments.limit)
+    return report(netlist.name, readings, kit, arguments.limit)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ GDS_HEADER = b"\x00\x06\x00\x02"    # first record of every GDS stream
 GZIP_MAGIC = b"\x1f\x8b"
 MATCH_LABEL = "match"
 CONDUCTORS = [tech.CONT, tech.METAL1, tech.VIA1, tech.METAL2, tech.VIA2, tech.METAL3, tech.VIA3,
-              tech.METAL4, tech.VIA4, tech.METAL5, tech.TOPVIA1, tech.TOPMETAL1]
+              tech.METAL4, tech.VIA4, tech.METAL5, tech.TOPVIA1, tech.TOPMETAL1, tech.TOPVIA2, tech.TOPMETAL2]
 
 
 class ReadError(Exception):

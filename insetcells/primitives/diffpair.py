@@ -15,12 +15,16 @@ MAX_DUMMIES = 4
 
 @dataclass(frozen=True)
 class DiffPair:
-    """Matched pair as a cross-coupled quad: dummy, A, common source, B, dummy over its mirror."""
+    """Matched pair as a cross-coupled quad: dummy, A, common source, B, dummy over its mirror.
+
+    With an odd count of fingers the drains take the row's end strips and the dummies sit on
+    them. With an even count every drain strip lies between two of its own gates, the row ends
+    in the common source and the dummies sit on it, so no drain carries a dummy."""
 
     kind: str = "nmos"
     w: float = 1.0          # finger width, um
     l: float = 0.13         # gate length, um
-    fingers: int = 1        # fingers of each side in each row, odd
+    fingers: int = 1        # fingers of each side in each row
     dummies: int = 1        # dummy fingers at each end of each row
 
     def __post_init__(self):
@@ -29,8 +33,6 @@ class DiffPair:
         object.__setattr__(self, "w", tech.length("w", self.w, devices.W_MIN, devices.W_MAX))
         object.__setattr__(self, "l", tech.length("l", self.l, devices.L_MIN, devices.L_MAX))
         tech.count("fingers", self.fingers, 1, MAX_FINGERS)
-        if self.fingers % 2 == 0:
-            raise ValueError("fingers per side and row must be odd, so that the common source sits in the middle")
         tech.count("dummies", self.dummies, 1, MAX_DUMMIES)
 
     @property
@@ -62,12 +64,17 @@ class DiffPair:
     def row(self, left, right):
         """Gates and strips of a row with side `left` on the left and `right` on the right."""
         count = self.fingers
-        gates = [f"D{left}"] * self.dummies + [f"G{left}"] * count + [f"G{right}"] * count
-        gates += [f"D{right}"] * self.dummies
-        strips = [f"D{left}"] * self.dummies
-        strips += [f"D{left}" if index % 2 == 0 else "S" for index in range(count)]
-        strips += ["S" if index % 2 == 0 else f"D{right}" for index in range(count)]
-        strips += [f"D{right}"] * (self.dummies + 1)
+        if count % 2:
+            ends = (f"D{left}", f"D{right}")
+            strips = [f"D{left}" if index % 2 == 0 else "S" for index in range(count)]
+            strips += ["S" if index % 2 == 0 else f"D{right}" for index in range(count)]
+        else:
+            ends = ("S", "S")
+            strips = ["S" if index % 2 == 0 else f"D{left}" for index in range(count)]
+            strips += ["S" if index % 2 == 0 else f"D{right}" for index in range(count)]
+        gates = [ends[0]] * self.dummies + [f"G{left}"] * count + [f"G{right}"] * count
+        gates += [ends[1]] * self.dummies
+        strips = [ends[0]] * self.dummies + strips + [ends[1]] * (self.dummies + 1)
         dummies = list(range(self.dummies)) + list(range(len(gates) - self.dummies, len(gates)))
         return MosRow(self.kind, self.w, self.l, gates, strips, dummies)
 

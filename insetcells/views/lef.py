@@ -7,7 +7,7 @@ from insetcells import tech
 from insetcells.draw import Canvas
 
 # Routing layer names of the kit's technology LEF, in the order of tech.METALS
-LAYER_NAMES = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+LAYER_NAMES = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 DIRECTIONS = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT"}
 USES = {"VDD": "POWER", "VSS": "GROUND"}
 

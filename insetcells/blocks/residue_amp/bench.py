@@ -1,5 +1,6 @@
 import argparse
 import bisect
+import fcntl
 import hashlib
 import json
 import math
@@ -10,7 +11,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from insetcells import calibrate
 from insetcells.blocks.residue_amp import schematic
@@ -22,6 +23,7 @@ TESTBENCH = BENCHES / "testbench.sch"
 TESTBENCH_NETLIST = BENCHES / "testbench.spice"
 SCHEMATIC_NETLIST = ROOT / "build" / "netlist" / "residue_amp.spice"
 CALIBRATIONS = ROOT / "build" / "calibration"
+PARAMETERS = schematic.PARAMETERS
 COMMAND = "python -m insetcells.blocks.residue_amp.bench"
 KIT = "ihp-sg13g2"
 
@@ -49,10 +51,14 @@ INPUT_MV = calibrate.INPUT_MV
 CM_STEP_V = 0.05
 LINEARITY_POINTS = 21
 VCM_IN = 0.45
-DEFAULT_CODE = 64
 BITS = schematic.BITS
 PORTS = [port.name for port in schematic.PORTS]
 CAP_CORNERS = {"tt": "typ", "ff": "bcs", "ss": "wcs"}
+
+# NETLIST KINDS and the parameter-set table of the code the sizing predicts for each
+SCHEMATIC = "schematic"
+EXTRACTED = "extracted"
+PREDICTIONS = {SCHEMATIC: "predicted_code", EXTRACTED: "predicted_code_extracted"}
 
 # TIMING AND ENERGY
 CROSSING = EDGE / 2     # 50 % point of a source edge
@@ -189,20 +195,73 @@ def testbench_body(path=TESTBENCH_NETLIST):
     return "\n".join(body)
 
 
-def check_netlist(path):
-    """Refuse a block netlist without a residue_amp subcircuit in the schematic's port order."""
+def _block(path):
+    """Words of each line inside the residue_amp subcircuit, whose ports must be the schematic's."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise BenchError(f"no block netlist at {path}; give --netlist or build the schematic")
     joined = re.sub(r"\n\+", " ", path.read_text())
+    inside = None
     for line in joined.splitlines():
         words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == schematic.NAME:
-            ports = [word.upper() for word in words[2:] if "=" not in word]
-            if ports != PORTS:
-                raise BenchError(f"{path}: residue_amp has ports {' '.join(ports)}, not {' '.join(PORTS)}")
-            return path
-    raise BenchError(f"{path} holds no .subckt {schematic.NAME}")
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if inside is None:
+            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == schematic.NAME:
+                ports = [word.upper() for word in words[2:] if "=" not in word]
+                if ports != PORTS:
+                    raise BenchError(f"{path}: residue_amp has ports {' '.join(ports)}, not {' '.join(PORTS)}")
+                inside = []
+        elif keyword == ".ends":
+            return inside
+        else:
+            inside.append(words)
+    if inside is None:
+        raise BenchError(f"{path} holds no .subckt {schematic.NAME}")
+    raise BenchError(f"{path}: .subckt {schematic.NAME} has no .ends")
+
+
+def check_netlist(path):
+    """Refuse a block netlist without a residue_amp subcircuit in the schematic's port order."""
+    _block(path)
+    return pathlib.Path(path)
+
+
+def netlist_kind(path):
+    """SCHEMATIC or EXTRACTED, from the MOS lines, capacitors and comments of the block.
+
+    Magic writes drain and source areas on every MOS line and a capacitor on nearly every net,
+    while the schematic writes no area and no capacitor but the stand-ins' ideal ones. A netlist
+    that fits neither is refused rather than guessed, and so is one whose comments say it was
+    extracted but whose lines do not.
+    """
+    mos = drawn = capacitors = 0
+    for words in _block(path):
+        if words[0][0] in "cC":
+            capacitors += 1
+        model = [word for word in words[1:] if "=" not in word][-1:]
+        if words[0][0] in "xXmM" and model and re.fullmatch(r"sg13_(lv|hv)_[np]mos", model[0].lower()):
+            mos += 1
+            drawn += any(word.lower().startswith(("ad=", "as=")) for word in words)
+    claimed = any(re.match(r"\*.*\bextracted by\b", line.strip(), re.IGNORECASE)
+                  for line in pathlib.Path(path).read_text().splitlines())
+
+    if mos == 0:
+        raise BenchError(f"{path}: residue_amp holds no sg13 MOS line, so it is neither schematic nor extraction")
+    if 0 < drawn < mos:
+        raise BenchError(f"{path}: {drawn} of {mos} MOS lines carry drain and source areas, so the netlist is "
+                         f"neither the schematic nor an extraction")
+    if drawn == 0 and capacitors > mos:
+        raise BenchError(f"{path}: {capacitors} capacitors for {mos} MOS lines without drain and source areas, so "
+                         f"the netlist is neither the schematic nor an extraction")
+    if drawn == mos and capacitors == 0:
+        raise BenchError(f"{path}: every MOS line carries drain and source areas but there is no wiring "
+                         f"capacitor, so the netlist is neither the schematic nor an extraction")
+    if drawn == 0 and claimed:
+        raise BenchError(f"{path}: a comment says the netlist was extracted, but no MOS line carries drain and "
+                         f"source areas")
+    return EXTRACTED if drawn else SCHEMATIC
 
 
 def header(corner, vdd=1.2):
@@ -364,6 +423,7 @@ class Setup:
     vdd: float = 1.2
     vcm_in: float = VCM_IN
     testbench: pathlib.Path = TESTBENCH_NETLIST
+    parameters: pathlib.Path | None = None      # predicted codes, the committed set by default
     runs: list = field(default_factory=list)
 
     @classmethod
@@ -577,22 +637,44 @@ def energy(setup, code):
 
 
 # CALIBRATED CODE
-def predicted_code(corner, path=schematic.PARAMETERS):
-    """Code the sizing predicts for the corner, with a note when it falls back to the default."""
-    path = pathlib.Path(path)
+def predicted_codes(corner, path=None):
+    """{kind: code} that the sizing predicts for the corner on the schematic and on the extraction."""
+    path = pathlib.Path(path or PARAMETERS)
     if not path.is_file():
-        return DEFAULT_CODE, f"note: no parameter set at {path}, calibration starts from code {DEFAULT_CODE}"
+        raise ValueError(f"no parameter set at {path}")
     try:
-        table = json.loads(path.read_text()).get("predicted_code")
-    except (json.JSONDecodeError, AttributeError) as error:
-        raise ValueError(f"{path} is not a JSON table: {error}") from None
-    if table is None or corner not in table:
-        return DEFAULT_CODE, (f"note: the parameter set has no predicted code for {corner}, "
-                              f"calibration starts from code {DEFAULT_CODE}")
-    code = table[corner]
-    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2 ** BITS:
-        raise ValueError(f"{path}: predicted code {code!r} for {corner} is not an integer from 0 to {2 ** BITS - 1}")
-    return code, None
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path} is not JSON: {error}") from None
+    codes = {}
+    for kind, key in PREDICTIONS.items():
+        table = data.get(key) if isinstance(data, dict) else None
+        if not isinstance(table, dict) or corner not in table:
+            raise ValueError(f"{path} has no {key} for {corner}; run make sizing")
+        code = table[corner]
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2 ** BITS:
+            raise ValueError(f"{path}: {key} {code!r} for {corner} is not an integer from 0 to {2 ** BITS - 1}")
+        codes[kind] = code
+    return codes
+
+
+def without_mismatch(text):
+    """Corner header with each of the kit's mismatch sections replaced by its typical one."""
+    return re.sub(r"(?im)^([ \t]*\.lib[ \t]+\S+[ \t]+\S+?)_mismatch[ \t]*$", r"\1", text)
+
+
+def nominal(setup):
+    """The setup of the same corner without mismatch, whose calibration the samples share."""
+    if setup.header is None:
+        return setup
+    text = pathlib.Path(setup.header).read_text()
+    plain = without_mismatch(text)
+    if plain == text:
+        return setup
+    setup.folder.mkdir(parents=True, exist_ok=True)
+    path = setup.folder / "header_nominal.spice"
+    path.write_text(plain)
+    return replace(setup, header=path)
 
 
 def calibration_file(setup):
@@ -601,13 +683,21 @@ def calibration_file(setup):
     # signoff writes each bench's own copy of the netlist under a comment that names the bench,
     # so comments are left out of the digest.
     def content(text):
-        return "\n".join(line for line in text.splitlines() if line.strip() and not line.startswith("*")).encode()
+        return [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+
+    # signoff gives every sample its own seed, which changes nothing without the mismatch
+    # sections, so a header without them is kept under the same digest whatever its seed.
+    header_lines = content(pathlib.Path(setup.header).read_text() if setup.header else header(setup.corner, setup.vdd))
+    if not any(re.search(r"_mismatch\s*$", line, re.IGNORECASE) for line in header_lines):
+        header_lines = [line for line in header_lines if not re.fullmatch(r"\s*\.option\s+seed=\S+\s*", line,
+                                                                          re.IGNORECASE)]
 
     digest = hashlib.sha256()
-    header_text = pathlib.Path(setup.header).read_text() if setup.header else header(setup.corner, setup.vdd)
-    for part in (content(pathlib.Path(setup.netlist).read_text()), content(header_text),
-                 content(pathlib.Path(setup.testbench).read_text()), pathlib.Path(calibrate.__file__).read_bytes(),
-                 pathlib.Path(__file__).read_bytes(), f"{setup.corner} {setup.vdd!r} {setup.vcm_in!r}".encode()):
+    for part in ("\n".join(content(pathlib.Path(setup.netlist).read_text())).encode(),
+                 "\n".join(header_lines).encode(),
+                 "\n".join(content(pathlib.Path(setup.testbench).read_text())).encode(),
+                 pathlib.Path(calibrate.__file__).read_bytes(), pathlib.Path(__file__).read_bytes(),
+                 f"{setup.corner} {setup.vdd!r} {setup.vcm_in!r}".encode()):
         digest.update(hashlib.sha256(part).digest())
     return CALIBRATIONS / f"{setup.corner}_{digest.hexdigest()[:20]}.json"
 
@@ -627,27 +717,30 @@ def _stored(path):
 
 
 def calibrated(setup, out=print):
-    """Calibration of the block at the setup's corner, printing the fallback note if any.
+    """Calibration of the block at the setup's corner, from the code predicted for its kind of netlist.
 
-    Every bench of a corner and sample needs the same calibration, so the first to finish keeps
-    it in build/calibration under a digest of everything it depends on, and the others read it.
+    Every bench of a corner and sample needs the same calibration. The first takes a lock,
+    calibrates and keeps the result in build/calibration under a digest of everything it depends
+    on, and the others wait for the lock and read it.
     """
+    kind = netlist_kind(setup.netlist)
+    predicted = predicted_codes(setup.corner, setup.parameters)[kind]
     path = calibration_file(setup)
-    result = _stored(path)
-    if result is not None:
-        out(f"note: calibration read from {path.name}")
-        return result
-    predicted, note = predicted_code(setup.corner)
-    if note:
-        out(note)
-    result = calibrate.search(lambda codes: measure(codes, setup), predicted)
     path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(f".{os.getpid()}.tmp")
-    partial.write_text(json.dumps({"code": result.code, "gain": result.gain,
-                                   "error_signed_pct": result.error_signed_pct, "calls": result.calls,
-                                   "bracketed": result.bracketed,
-                                   "table": {str(code): list(pair) for code, pair in result.table.items()}}))
-    partial.replace(path)
+    with open(path.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = _stored(path)
+        if result is not None:
+            out(f"note: {kind} netlist, calibration read from {path.name}")
+            return result
+        out(f"note: {kind} netlist, calibration starts from the predicted code {predicted}")
+        result = calibrate.search(lambda codes: measure(codes, setup), predicted)
+        partial = path.with_suffix(f".{os.getpid()}.tmp")
+        partial.write_text(json.dumps({"code": result.code, "gain": result.gain,
+                                       "error_signed_pct": result.error_signed_pct, "calls": result.calls,
+                                       "bracketed": result.bracketed,
+                                       "table": {str(code): list(pair) for code, pair in result.table.items()}}))
+        partial.replace(path)
     return result
 
 

@@ -1,9 +1,6 @@
-import math
 from dataclasses import dataclass, field, replace
 
 import numpy as np
-
-from insetcells.blocks.residue_amp import gmid
 
 VDD = 1.2
 STEP = 2e-12            # integration step, s
@@ -165,6 +162,47 @@ class Sizes:
     load_perimeter_f: float = 1.84e-15
 
 
+@dataclass(frozen=True)
+class PairWiring:
+    """Extracted capacitances of one pair cell in F, each the larger of its two sides. The block
+    ties the cell's source and its ring and well to the tail, and its substrate to VSS."""
+
+    width: float = 0.0          # um of each device in the extracted cell
+    drains: float = 0.0         # DA to DB
+    tail: float = 0.0           # drain to the tail
+    gate: float = 0.0           # drain to its own gate
+    gate_other: float = 0.0     # drain to the other side's gate
+    ground: float = 0.0         # drain to the substrate
+    gates: float = 0.0          # GA to GB
+    gate_tail: float = 0.0
+    gate_ground: float = 0.0
+    tail_ground: float = 0.0
+    junction: float = 1.0       # the cell's drain junction over the schematic device's, as the kit simulates both
+
+    def at(self, width):
+        """The wiring scaled to devices `width` um wide; the junction ratio stays."""
+        if not self.width:
+            return self
+        scale = width / self.width
+        values = {name: getattr(self, name) * scale for name in ("drains", "tail", "gate", "gate_other", "ground",
+                                                                  "gates", "gate_tail", "gate_ground", "tail_ground")}
+        return replace(self, width=width, **values)
+
+
+@dataclass(frozen=True)
+class Layout:
+    """Layout parasitics that the core carries: P1's cell on D, P3's cell on X, and the coupling of
+    each D into its own side's Y and OUT, in F."""
+
+    p1: PairWiring = PairWiring()
+    p3: PairWiring = PairWiring()
+    d_y: float = 0.0
+    d_out: float = 0.0
+
+    def at(self, sizes):
+        return replace(self, p1=self.p1.at(sizes.w1), p3=self.p3.at(sizes.w3))
+
+
 @dataclass
 class Corner:
     name: str
@@ -206,8 +244,10 @@ class Batch:
 class Core:
     """Both halves of the amplifier core with their tails, at one corner, for a batch of cases."""
 
-    def __init__(self, tables, sizes, corner, start_delay=0.0, fall=0.0, source=500e-15):
+    def __init__(self, tables, sizes, corner, start_delay=0.0, fall=0.0, source=500e-15, layout=None):
         self.sizes, self.corner = sizes, corner
+        self.layout = layout = (layout or Layout()).at(sizes)
+        pair1, pair3 = layout.p1, layout.p3
         self.start_delay, self.fall = start_delay, fall      # 50 % point and full swing of CK
         name = corner.name
         s = sizes
@@ -224,10 +264,18 @@ class Core:
         # P2's gate capacitance, but for its drain overlap, couples D and X, which rise
         # together while P2 conducts, so it is a coupling capacitor and not a load on either
         # node. P2's drain junction lies in the well that X biases, so it loads X and not OUT.
-        self.c_d_devices = (self.p1.drain_junction(s.f1) + s.w1 * self.p1.at("cgd", quiet)
+        self.c_d_devices = (pair1.junction * self.p1.drain_junction(s.f1) + s.w1 * self.p1.at("cgd", quiet)
                             + s.w2 * self.p2.at("cgd", quiet) + reset.drain_junction(1))
-        self.c_x = self.p3.drain_junction(s.f3) + self.p2.drain_junction(s.f2)
+        self.c_x = pair3.junction * self.p3.drain_junction(s.f3) + self.p2.drain_junction(s.f2)
         self.c_dx = s.w2 * (self.p2.at("cgg", quiet) - self.p2.at("cgd", quiet))
+
+        # PAIR WIRING. The drains' wiring to the gates, the substrate and the own side's Y and OUT
+        # loads them as if grounded, as P1's gate overlap above does. The drain-to-drain and
+        # drain-to-tail wiring couple nodes that move apart, so the integration carries them.
+        self.c_d_devices += pair1.gate + pair1.gate_other + pair1.ground + layout.d_y + layout.d_out
+        self.c_x += pair3.gate + pair3.gate_other + pair3.ground
+        self.c_dd, self.c_dt = pair1.drains, pair1.tail
+        self.c_xx, self.c_xt = pair3.drains, pair3.tail
 
         # P3's gate to drain capacitance grows from its saturated value to half the gate as P3
         # enters triode near cut-off, which is where X stores most of its charge.
@@ -238,9 +286,12 @@ class Core:
 
         # P2's gate to drain overlap keeps coupling D into OUT after P2 is off, so the output
         # settles only when both D nodes have reached VDD.
-        self.c_do = s.w2 * self.p2.at("cgd", self.p2.vgs[0])
-        self.c_t1 = 2 * s.w1 * self.p1.at("cgs", quiet) + s.wh1 * self.h1.cdb
-        self.c_t3 = 2 * s.w3 * self.p3.at("cgs", quiet) + s.wh3 * self.h3.cdb
+        self.c_do = s.w2 * self.p2.at("cgd", self.p2.vgs[0]) + layout.d_y + layout.d_out
+        self.c_out += layout.d_y + layout.d_out
+        self.c_t1 = (2 * s.w1 * self.p1.at("cgs", quiet) + s.wh1 * self.h1.cdb
+                     + 2 * pair1.gate_tail + pair1.tail_ground)
+        self.c_t3 = (2 * s.w3 * self.p3.at("cgs", quiet) + s.wh3 * self.h3.cdb
+                     + 2 * pair3.gate_tail + pair3.tail_ground)
 
         # The falling RST couples the overlap of both output reset switches onto OUT, a few mV
         # below VSS. Its channel charge leaves through VSS, because the edge is slow.
@@ -250,9 +301,25 @@ class Core:
         # INPUT COUPLING. The gate capacitances are taken midway between the subthreshold bias
         # of reset and the bias of amplification, because the gate charge moves across both.
         bias = 0.45
-        self.k_gs1, self.k_gd1 = s.w1 * self.p1.at("cgs", bias), s.w1 * self.p1.at("cgd", bias)
-        self.k_gs3, self.k_gd3 = s.w3 * self.p3.at("cgs", bias), s.w3 * self.p3.at("cgd", bias)
-        self.c_in = source + self.k_gs1 + self.k_gd1 + self.k_gs3 + self.k_gd3
+        self.k_gs1 = s.w1 * self.p1.at("cgs", bias) + pair1.gate_tail
+        self.k_gd1 = s.w1 * self.p1.at("cgd", bias) + pair1.gate
+        self.k_gs3 = s.w3 * self.p3.at("cgs", bias) + pair3.gate_tail
+        self.k_gd3 = s.w3 * self.p3.at("cgd", bias) + pair3.gate
+        self.k_cross1, self.k_cross3 = pair1.gate_other, pair3.gate_other
+        self.c_in = (source + self.k_gs1 + self.k_gd1 + self.k_gs3 + self.k_gd3 + self.k_cross1 + self.k_cross3
+                     + pair1.gate_ground + pair1.gates + pair3.gate_ground + pair3.gates)
+
+    def node_matrix(self, c_d, c_x):
+        """Capacitance matrix of D+, D-, X+ and X- for each case, from the capacitance on D and
+        on each X that does not couple them."""
+        c_d, c_x = np.asarray(c_d, dtype=float), np.asarray(c_x, dtype=float)
+        nodes = np.zeros((len(c_d), 4, 4))
+        nodes[:, 0, 0] = nodes[:, 1, 1] = c_d + self.c_dx + self.c_dd + self.c_dt
+        nodes[:, 2, 2], nodes[:, 3, 3] = (c_x[:, side] + self.c_dx + self.c_xx + self.c_xt for side in range(SIDES))
+        nodes[:, 0, 1] = nodes[:, 1, 0] = -self.c_dd
+        nodes[:, 2, 3] = nodes[:, 3, 2] = -self.c_xx
+        nodes[:, 0, 2] = nodes[:, 2, 0] = nodes[:, 1, 3] = nodes[:, 3, 1] = -self.c_dx
+        return nodes
 
     def simulate(self, cases, stop=3.75e-9, reset=4e-9, waves=False):
         """Integrate, for every case at once, the reset that precedes one amplification and then
@@ -271,16 +338,18 @@ class Core:
         # leak down through P1, P3 and P2 from where the last amplification left them.
         t1, t3 = np.full(count, VDD), np.full(count, VDD)
         x = np.full((count, SIDES), VDD)
-        # The first 200 ps carry the large currents, the rest is subthreshold leakage.
-        c_x_reset = self.c_x + self.gd3_triode + self.c_dx
+        # The first 200 ps carry the large currents, the rest is subthreshold leakage. Only leakage
+        # moves the nodes here, so the pair wiring loads them as if grounded.
+        c_x_reset = self.c_x + self.gd3_triode + self.c_dx + self.c_xt
+        c_t1_reset, c_t3_reset = self.c_t1 + 2 * self.c_dt, self.c_t3 + 2 * self.c_xt
         fast = int(round(200e-12 / STEP))
         slow = max(int(round((reset - 200e-12) / (10 * STEP))), 0)
         for step in [STEP] * fast + [10 * STEP] * slow:
             i1 = k1 * self.p1.through(own + vt1, t1[:, None], zero)
             i3 = k3 * self.p3.through(own[:, ::-1] + vt3, t3[:, None], x)
             i2 = k2 * self.p2.through(vt2, x, zero)
-            t1 = t1 - step * i1.sum(axis=1) / self.c_t1
-            t3 = t3 - step * i3.sum(axis=1) / self.c_t3
+            t1 = t1 - step * i1.sum(axis=1) / c_t1_reset
+            t3 = t3 - step * i3.sum(axis=1) / c_t3_reset
             x = x + step * (i3 - i2) / c_x_reset
 
         # AMPLIFICATION
@@ -289,6 +358,12 @@ class Core:
         steps = int(round(stop / STEP))
         record = np.empty((steps + 1, count, 10)) if waves else None
         charge = np.zeros(count)
+
+        # D+, D-, X+ and X- are solved together. The tails take the drains' last step through
+        # the drain-to-tail wiring, and give the drains their own step of this one.
+        nodes = self.node_matrix(c_d[:, 0], zero)
+        x_self = self.c_dx + self.c_xx + self.c_xt
+        moved_d, moved_x = zero.copy(), zero.copy()
         for step in range(steps + 1):
             if waves:
                 record[step] = np.concatenate([d, x, out, t1[:, None], t3[:, None], own], axis=1)
@@ -301,24 +376,32 @@ class Core:
             i1 = k1 * self.p1.through(own + vt1, t1[:, None], d)
             i3 = k3 * self.p3.through(own[:, ::-1] + vt3, t3[:, None], x)
             i2 = k2 * self.p2.through(d + vt2, x, out)
-            t1 = t1 + STEP * (header1 - i1.sum(axis=1)) / self.c_t1
-            t3 = t3 + STEP * (header3 - i3.sum(axis=1)) / self.c_t3
+            t1_before, t3_before = t1, t3
+            t1 = t1 + (STEP * (header1 - i1.sum(axis=1)) + self.c_dt * moved_d.sum(axis=1)) / (self.c_t1 + 2 * self.c_dt)
+            t3 = t3 + (STEP * (header3 - i3.sum(axis=1)) + self.c_xt * moved_x.sum(axis=1)) / (self.c_t3 + 2 * self.c_xt)
             saturated = np.clip(i3 / np.maximum(k3 * self.p3.saturation(t3[:, None] - own[:, ::-1] - vt3), 1e-30), 0, 1)
             c_x = self.c_x + self.gd3_saturated + (self.gd3_triode - self.gd3_saturated) * (1 - saturated)
-            charge_d, charge_x = STEP * i1, STEP * (i3 - i2)
-            d_before = d
+            charge_d = STEP * i1 + self.c_dt * (t1 - t1_before)[:, None]
+            charge_x = STEP * (i3 - i2) + self.c_xt * (t3 - t3_before)[:, None]
+            d_before, x_before = d, x
             if ck > VDD / 2:
-                x = x + charge_x / (c_x + self.c_dx)
+                # D held at VSS, so only X+ and X- move
+                own_x = c_x + self.c_dx + self.c_xt + self.c_xx
+                det = own_x[:, 0] * own_x[:, 1] - self.c_xx ** 2
+                x = x + np.stack([own_x[:, 1] * charge_x[:, 0] + self.c_xx * charge_x[:, 1],
+                                  self.c_xx * charge_x[:, 0] + own_x[:, 0] * charge_x[:, 1]], axis=1) / det[:, None]
             else:
-                cdd, cxx, cc = c_d + self.c_dx, c_x + self.c_dx, self.c_dx
-                det = cdd * cxx - cc * cc
-                d, x = d + (cxx * charge_d + cc * charge_x) / det, x + (cc * charge_d + cdd * charge_x) / det
-            out = out + (STEP * i2 + self.c_do * (d - d_before)) / self.c_out
+                nodes[:, 2, 2], nodes[:, 3, 3] = c_x[:, 0] + x_self, c_x[:, 1] + x_self
+                moved = np.linalg.solve(nodes, np.concatenate([charge_d, charge_x], axis=1)[:, :, None])[:, :, 0]
+                d, x = d + moved[:, :2], x + moved[:, 2:]
+            moved_d, moved_x = d - d_before, x - x_before
+            out = out + (STEP * i2 + self.c_do * moved_d) / self.c_out
             charge += STEP * (header1 + header3)
 
             # Kickback: the gate charge of P1 and P3 moves the floating inputs.
-            kick = (self.k_gs1 * (t1 - t1_start)[:, None] + self.k_gd1 * d
-                    + self.k_gs3 * (t3 - t3_start)[:, None] + self.k_gd3 * (x - x_start)[:, ::-1])
+            kick = (self.k_gs1 * (t1 - t1_start)[:, None] + self.k_gd1 * d + self.k_cross1 * d[:, ::-1]
+                    + self.k_gs3 * (t3 - t3_start)[:, None] + self.k_gd3 * (x - x_start)[:, ::-1]
+                    + self.k_cross3 * (x - x_start))
             own = inputs + kick / self.c_in
         time = np.arange(steps + 1) * STEP
         return Batch(time, out[:, 0], out[:, 1], charge, record)

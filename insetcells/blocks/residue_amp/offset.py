@@ -3,13 +3,15 @@ import math
 import sys
 from dataclasses import dataclass
 
+from insetcells import calibrate
 from insetcells.blocks.residue_amp import bench
 
 COMMAND = "python -m insetcells.blocks.residue_amp.offset"
-FIRST_MV = (2.0, 0.0)   # 0 mV last, so a null near zero is confirmed by the first transient
-TOLERANCE_MV = 0.01     # largest change of the estimate at convergence
-MAX_TRANSIENTS = 4
-RANGE_MV = 50.0         # estimates beyond this are refused, not simulated
+
+# The chord through the outputs at both ends of the input range read within 6 uV of a secant
+# search converged to 10 uV, on six tt_0 mismatch samples of the schematic with offsets up to
+# 4.9 mV, and takes one transient where the search took two to four.
+INPUTS_MV = (-bench.INPUT_MV, bench.INPUT_MV)
 
 
 class OffsetError(RuntimeError):
@@ -20,13 +22,10 @@ class OffsetError(RuntimeError):
 class Null:
     vos_mv: float
     gain: float
-    residual_uv: float
-    step_uv: float
-    transients: int
-    points: tuple           # (vin_mv, vd_mv) in the order simulated
+    outputs_mv: tuple       # differential output at each input, in the order simulated
 
 
-# SEARCH
+# NULL
 def _outputs(answer, inputs):
     try:
         outputs = [float(value) for value in answer]
@@ -40,42 +39,30 @@ def _outputs(answer, inputs):
     return outputs
 
 
-def secant(older, newer):
-    """Input where the line through two (vin_mv, vd_mv) points crosses zero, and its slope."""
-    (x0, y0), (x1, y1) = older, newer
+def crossing(points):
+    """Input where the line through two (vin_mv, vd_mv) points crosses zero, and its slope.
+
+    The outputs must lie on either side of zero, so the null is interpolated and never
+    extrapolated.
+    """
+    (x0, y0), (x1, y1) = sorted(points)
+    if x0 == x1:
+        raise OffsetError(f"both inputs are {x0:.4f} mV")
     slope = (y1 - y0) / (x1 - x0)
     if not slope > 0:
         raise OffsetError(f"the output does not rise with the input: {y0:.4f} mV at {x0:.4f} mV "
                           f"and {y1:.4f} mV at {x1:.4f} mV")
-    return x1 - y1 / slope, slope
+    if not y0 <= 0 <= y1:
+        raise OffsetError(f"the output is {y0:.4f} mV at {x0:.4f} mV and {y1:.4f} mV at {x1:.4f} mV, "
+                          f"so the null lies outside the inputs")
+    return x0 - y0 / slope, slope
 
 
-def search(measure, first=FIRST_MV, tolerance=TOLERANCE_MV, limit=MAX_TRANSIENTS, span=RANGE_MV):
-    """Secant search for the input that nulls the differential output.
-
-    `measure` takes a list of inputs in mV, runs them in one transient and returns the
-    differential outputs in mV. Each step is taken from the two latest points.
-    """
-    points = []
-    inputs = list(first)
-    for transient in range(1, limit + 1):
-        outputs = _outputs(measure(list(inputs)), inputs)
-        points += zip(inputs, outputs)
-        estimate, slope = secant(points[-2], points[-1])
-        if not abs(estimate) <= span:
-            raise OffsetError(f"the secant points to {estimate:.4f} mV, outside ±{span:g} mV")
-
-        # Steps are measured from the last simulated input, so a converged estimate always
-        # lies within the tolerance of a point that was simulated.
-        last_mv, last_output = points[-1]
-        step = estimate - last_mv
-        if abs(step) < tolerance:
-            return Null(estimate, slope, 1000 * last_output, 1000 * step, transient, tuple(points))
-        inputs = [estimate]
-
-    seen = ", ".join(f"{vin:.4f}" for vin, _ in points)
-    raise OffsetError(f"no null within {tolerance:g} mV after {limit} transients "
-                      f"(inputs {seen} mV, last step {step:.4f} mV)")
+def estimate(measure, inputs=INPUTS_MV):
+    """Null of the outputs that `measure` returns in mV for the inputs in mV, run in one transient."""
+    outputs = _outputs(measure(list(inputs)), inputs)
+    vos, slope = crossing(list(zip(inputs, outputs)))
+    return Null(vos, slope, tuple(outputs))
 
 
 # BENCH
@@ -83,16 +70,16 @@ def null(setup, code):
     def measure(inputs):
         outputs = bench.simulate(setup, [(code, vin, setup.vcm_in) for vin in inputs], "offset")
         return [differential for differential, _ in outputs]
-    return search(measure)
+    return estimate(measure)
 
 
 def figures(code, result):
+    low, high = result.outputs_mv
     return {"vos_mv": f"{result.vos_mv:.4f}".replace("-0.0000", "0.0000"),
             "code": str(code),
-            "transients": str(result.transients),
             "gain": f"{result.gain:.4f}",
-            "residual_uv": f"{result.residual_uv:.2f}",
-            "step_uv": f"{result.step_uv:.2f}"}
+            "vd_low_mv": f"{low:.4f}",
+            "vd_high_mv": f"{high:.4f}"}
 
 
 # COMMAND LINE
@@ -100,7 +87,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Input offset of the residue amplifier on ngspice.")
     parser.add_argument("--netlist", help="block netlist (default: SIGNOFF_NETLIST or build/netlist/residue_amp.spice)")
     parser.add_argument("--corner", help="corner such as tt_27 (default: SIGNOFF_CORNER or tt_27)")
-    parser.add_argument("--code", type=int, help="gain code (default: the code the sizing predicts for the corner)")
+    parser.add_argument("--code", type=int, help="gain code (default: the code that calibration picks at the "
+                                                 "corner without mismatch)")
     parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR or a new temporary folder)")
     args = parser.parse_args(argv)
 
@@ -108,11 +96,13 @@ def main(argv=None):
         setup = bench.Setup.from_environment(args.netlist, args.corner, args.dir)
         code = args.code
         if code is None:
-            code, note = bench.predicted_code(setup.corner)
-            if note:
-                print(f"note: the sizing gives no code for {setup.corner}, the bench runs at code {code}")
+            calibration = bench.calibrated(bench.nominal(setup))
+            code = calibration.code
+            if not calibration.bracketed:
+                print(f"note: no code brackets gain {calibrate.TARGET}, the bench runs at end code {code}")
+            print(f"cal_gain = {calibration.gain:.4f}")
         result = null(setup, code)
-    except (bench.BenchError, OffsetError, ValueError, OSError) as error:
+    except (bench.BenchError, calibrate.CalibrationError, OffsetError, ValueError, OSError) as error:
         print(f"residue_amp offset: {error}", file=sys.stderr)
         return 1
     for name, value in figures(code, result).items():

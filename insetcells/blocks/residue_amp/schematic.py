@@ -9,6 +9,7 @@ from insetcells.views import xschem
 from insetcells.views.xschem import Device, Port, mos
 
 NAME = "residue_amp"
+PRELAYOUT = f"{NAME}_prelayout"
 PARAMETERS = pathlib.Path(__file__).with_name("residue_amp.json")
 BITS = 7
 SIDES = (("P", "N"), ("N", "P"))        # own side, opposite side
@@ -47,6 +48,8 @@ def _size(where, entry):
     tech.length(f"{where}.l", l, L_MIN, L_MAX)
     if w / ng < 0.15:
         raise ValueError(f"{where}: a finger of {w / ng:g} um is below 0.15 um")
+    if abs(tech.snap(w / ng) - w / ng) > 1e-6:
+        raise ValueError(f"{where}: a finger of {w / ng:.6g} um is off the {tech.GRID * 1000:g} nm grid")
 
 
 def check(parameters):
@@ -71,6 +74,8 @@ def check(parameters):
     bank(parameters)
     fixed = parameters.get("fixed_cap")
     if fixed is not None:
+        if not isinstance(fixed, dict) or "w" not in fixed or "l" not in fixed:
+            raise ValueError(f"fixed_cap must be a table of w and l, not {fixed!r}")
         tech.length("fixed_cap.w", fixed["w"], capbank.UNIT_MIN, 40.0)
         tech.length("fixed_cap.l", fixed["l"], capbank.UNIT_MIN, 40.0)
 
@@ -125,10 +130,6 @@ def devices(parameters):
         found.append(_mos(f"MRD{own}", [f"D{own}", "CK", "VSS", "VSS"], nmos, parameters["reset_d"]))
         found.append(_mos(f"MS{own}", [f"OUT{own}", "SM", f"Y{own}", "VSS"], nmos, parameters["sample"]))
         found.append(_mos(f"MRO{own}", [f"OUT{own}", "RS", "VSS", "VSS"], nmos, parameters["reset_out"]))
-        fixed = parameters.get("fixed_cap")
-        if fixed:
-            found.append(Device(f"CF{own}", "cap_cmim", [f"D{own}", "VSS"],
-                                {"w": f"{fixed['w']:g}u", "l": f"{fixed['l']:g}u", "m": 1}))
 
     # GAIN BANKS, one on each D node
     gain_bank = bank(parameters)
@@ -149,29 +150,85 @@ def devices(parameters):
     return found
 
 
+def stand_ins(parameters):
+    """A cap_cmim of the size fixed_cap on each D node, in place of the bank's TopMetal1 sheet."""
+    fixed = parameters.get("fixed_cap")
+    if not fixed:
+        return []
+    size = {"w": f"{fixed['w']:g}u", "l": f"{fixed['l']:g}u", "m": 1}
+    return [Device(f"CF{own}", "cap_cmim", [f"D{own}", "VSS"], dict(size)) for own, _ in SIDES]
+
+
+def _keyword(line):
+    words = line.split()
+    return words[0].lower() if words else ""
+
+
+def prelayout(netlist, parameters, output):
+    """Copy the drawn block's netlist to `output` with the stand-ins inside the same subcircuit."""
+    netlist = pathlib.Path(netlist)
+    if not netlist.is_file():
+        raise FileNotFoundError(f"no block netlist at {netlist}")
+    lines = netlist.read_text().splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if _keyword(line) == ".subckt" and line.lower().split()[1:2] == [NAME]]
+    if len(starts) != 1:
+        raise ValueError(f"{netlist} holds {len(starts)} .subckt {NAME}, not one")
+    end = next((index for index in range(starts[0] + 1, len(lines)) if _keyword(lines[index]) == ".ends"), None)
+    if end is None:
+        raise ValueError(f"{netlist}: .subckt {NAME} has no .ends")
+
+    added = stand_ins(parameters)
+    names = {f"x{device.name}".lower() for device in added}
+    for line in lines[starts[0]:end]:
+        if _keyword(line) in names:
+            raise ValueError(f"{netlist} already holds {line.split()[0]}")
+
+    # The extracted netlist already carries the sheet, so this file is for schematic runs only.
+    # In the shared testbench it would count the sheet twice on the extracted block.
+    what = "and a cap_cmim on DP and DN for the bank's TopMetal1 sheet" if added else "only, without fixed_cap"
+    header = [f"* {NAME} before layout: the drawn devices {what}",
+              f"* Written from {netlist.name} by python -m insetcells.build (make build) or "
+              "python -m insetcells.blocks.residue_amp.schematic"]
+    body = [f"X{device.name} {' '.join(device.nets)} {device.model} "
+            + " ".join(f"{key}={value}" for key, value in device.params.items()) for device in added]
+    output = pathlib.Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text("\n".join(header + lines[:end] + body + lines[end:]) + "\n")
+    return output
+
+
 def write(root, parameters=None):
-    """Write the xschem schematic and symbol and the SPICE netlist of the block under `root`."""
+    """Write the xschem schematic and symbol, the SPICE netlist of the drawn block and its pre-layout
+    netlist under `root`."""
     parameters = parameters or load()
     root = pathlib.Path(root)
     schematic = xschem.write(root / "xschem", NAME, PORTS, devices(parameters))
     netlist = xschem.netlist(schematic, root / "netlist")
-    return {"schematic": schematic, "symbol": schematic.with_suffix(".sym"), "netlist": netlist}
+    wrapper = prelayout(netlist, parameters, root / "netlist" / f"{PRELAYOUT}.spice")
+    return {"schematic": schematic, "symbol": schematic.with_suffix(".sym"), "netlist": netlist,
+            "prelayout": wrapper}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m insetcells.blocks.residue_amp.schematic",
-                                     description="Write the residue amplifier's schematic, symbol and netlist.")
+def command(argv, view, writer, what):
+    """Command line of a view writer: `writer(root, parameters)` returns the paths it wrote."""
+    parser = argparse.ArgumentParser(prog=f"python -m insetcells.blocks.residue_amp.{view}",
+                                     description=f"Write the residue amplifier's {what}.")
     parser.add_argument("--out", default="build", help="build folder (default: build)")
     parser.add_argument("--parameters", help="parameter set (default: the committed one)")
     args = parser.parse_args(argv)
     try:
-        written = write(args.out, load(args.parameters))
+        written = writer(args.out, load(args.parameters))
     except (OSError, RuntimeError, TypeError, ValueError) as error:
-        print(f"schematic failed: {error}", file=sys.stderr)
+        print(f"{view} failed: {error}", file=sys.stderr)
         return 1
     for path in written.values():
         print(f"wrote {path}")
     return 0
+
+
+def main(argv=None):
+    return command(argv, "schematic", write, "schematic, symbol, netlist and pre-layout netlist")
 
 
 if __name__ == "__main__":

@@ -10,8 +10,8 @@ from dataclasses import asdict, replace
 
 import numpy as np
 
-from insetcells import tech
-from insetcells.blocks.residue_amp import gmid, model, schematic
+from insetcells import cells, tech
+from insetcells.blocks.residue_amp import coupling, gmid, model, schematic
 from insetcells.blocks.residue_amp.model import Case, Core, Sizes
 from insetcells.primitives import capbank
 
@@ -42,6 +42,7 @@ WINDOW = 8e-9           # timing bench: SMP held high
 
 # DEVICE CHOICES
 FINGER = 2.0            # um, the finger of the gm/ID table
+PAIR_STEP = 0.02        # um, P1 and P3 finger widths are whole numbers of this step
 L_PAIR = 0.3            # P1 and P3: the 2 nm length mismatch is 0.67 % of current
 L_SHORT = 0.13          # P2, headers, switches and logic
 GM_ID_P1 = 10.0         # moderate inversion, 1/V
@@ -81,8 +82,34 @@ def fingers(width):
 
 def grid_width(width):
     """A width whose fingers all land on the grid."""
-    count = fingers(width)
-    return tech.snap(round(width / count / tech.GRID) * tech.GRID * count)
+    return split_width(width, fingers(width))
+
+
+def split_width(width, count, step=tech.GRID):
+    """The width nearest `width` whose `count` fingers are each a whole number of `step`."""
+    return tech.snap(round(width / count / step) * step * count)
+
+
+def pair_fingers(width, below=None):
+    """Fingers of a device drawn by the pair generator, near FINGER wide. The generator puts half
+    of them in each of its two rows, and an even count in a row ends the row in the common source,
+    so no dummy sits on a drain (design review D4): the count is a multiple of four.
+
+    The layout stacks P3's pair under P1's and runs P3's columns up between P1's, so P3's rows
+    must be narrower: with `below` given, the count is the largest allowed one under it."""
+    count = 4 * max(1, round(width / FINGER / 4))
+    if below is not None and count >= below:
+        count = below - 4
+        if count < 4:
+            raise SizingError(f"P3 needs fewer fingers than P1's {below}, and 4 is the fewest")
+    return count
+
+
+def pair_width(width, below=None):
+    """A pair device's width and fingers, each finger a whole number of PAIR_STEP, so a quarter of
+    a finger lands on the grid too and the quarter-width P3 fault is drawable (design review L2)."""
+    count = pair_fingers(width, below)
+    return split_width(width, count, PAIR_STEP), count
 
 
 # BANK CAPACITANCE
@@ -152,10 +179,12 @@ def header_width(tables, corner, current, drop):
 
 def sizes_for(tables, w1, w3, w2, i1):
     wh1 = header_width(tables, "ss_27", 2 * i1, HEADER_DROP_P1)
-    w1, w3, w2 = grid_width(w1), grid_width(w3), grid_width(w2)
+    w1, f1 = pair_width(w1)
+    w3, f3 = pair_width(w3, below=f1)
+    w2 = grid_width(w2)
     wh1, wh3 = tech.snap(max(wh1, 0.5)), tech.snap(w3 * HEADER_P3)
     return Sizes(w1=w1, l1=L_PAIR, w3=w3, l3=L_PAIR, w2=w2, l2=L_SHORT, wh1=wh1, wh3=wh3,
-                 f1=fingers(w1), f3=fingers(w3), f2=fingers(w2))
+                 f1=f1, f3=f3, f2=fingers(w2))
 
 
 # CLOCK BUFFERS AND GATES
@@ -168,8 +197,13 @@ def drive(tables, kind, corner, width):
 
 
 def inverter(n, p):
-    return {"n": {"w": n, "l": L_SHORT, "ng": 1 if n <= FINGER else fingers(n)},
-            "p": {"w": p, "l": L_SHORT, "ng": 1 if p <= FINGER else fingers(p)}}
+    return {"n": switch_device(n, FINGER), "p": switch_device(p, FINGER)}
+
+
+def switch_device(width, widest):
+    """One finger up to `widest` um, else an even count of fingers, each on the grid."""
+    count = 1 if width <= widest else fingers(width)
+    return {"w": split_width(width, count), "l": L_SHORT, "ng": count}
 
 
 def chain(tables, load, side=0.0, corner="tt_27", fanout=3.0):
@@ -236,8 +270,9 @@ def switches(tables, corner="ss_85"):
 class Design:
     """The sized block: core, switches, clocks and bank, with what the model needs to simulate it."""
 
-    def __init__(self, tables, sizes, bank, fixed=0.0):
+    def __init__(self, tables, sizes, bank, fixed=0.0, layout=None):
         self.tables, self.sizes, self.bank, self.fixed = tables, sizes, bank, fixed
+        self.layout = layout or model.Layout()
         self.gates = bank_gates(tables, bank)
         ck, ckb = clock_loads(tables, sizes, self.gates)
         self.buffers = {
@@ -251,7 +286,7 @@ class Design:
 
     def core(self, corner):
         delay, fall = start_delay(self.tables, self.buffers["clka"], self.ck_load, self.ckb_load, corner.name)
-        return Core(self.tables, self.sizes, corner, start_delay=delay, fall=fall, source=SOURCE)
+        return Core(self.tables, self.sizes, corner, start_delay=delay, fall=fall, source=SOURCE, layout=self.layout)
 
     def codes(self, corner, extracted):
         return bank_codes(self.bank, corner, extracted, self.switch_junction) + self.fixed
@@ -259,10 +294,12 @@ class Design:
     def scaled(self, first=1.0, third=1.0):
         """The design with the P1 branch and the P3 branch scaled."""
         s = self.sizes
-        w1, w3, w2 = grid_width(s.w1 * first), grid_width(s.w3 * third), grid_width(s.w2 * third)
-        sizes = replace(s, w1=w1, f1=fingers(w1), w3=w3, f3=fingers(w3), w2=w2, f2=fingers(w2),
+        w1, f1 = pair_width(s.w1 * first)
+        w3, f3 = pair_width(s.w3 * third, below=f1)
+        w2 = grid_width(s.w2 * third)
+        sizes = replace(s, w1=w1, f1=f1, w3=w3, f3=f3, w2=w2, f2=fingers(w2),
                         wh1=tech.snap(s.wh1 * first), wh3=tech.snap(s.wh3 * third))
-        return Design(self.tables, sizes, self.bank, self.fixed)
+        return Design(self.tables, sizes, self.bank, self.fixed, self.layout)
 
 
 def gains(core, cds, vcm=VCM, **options):
@@ -361,15 +398,16 @@ def step_share(design, found, mode="extracted"):
     return max((c[mode][0] - c[mode][-1]) / 127 / (cd + devices) for cd, c in found.values())
 
 
-def size(tables, log=print):
-    """The whole hand sizing: bank unit, core, clocks and switches."""
+def size(tables, log=print, layout=None):
+    """The whole hand sizing: bank unit, core, clocks and switches, with the layout parasitics
+    of `layout`, whose pair wiring scales with the widths tried."""
     for unit in UNITS:
         bank = capbank.CapBank(unit=unit, **BANK)
         codes = bank_codes(bank, model.CORNER["tt_27"], True, 0.3)
         target = float(codes[64])
         w1, w3, w2 = first_sizes(tables, target)
         sizes = replace(sizes_for(tables, w1, w3, w2, target * 0.8 / (0.6 * T_AMP_SS)), **switches(tables))
-        design, _ = refine(Design(tables, sizes, bank), target)
+        design, _ = refine(Design(tables, sizes, bank, layout=layout), target)
         found = needs(design)
         design, found = rescaled(design, found, centre(found))
 
@@ -393,10 +431,28 @@ def size(tables, log=print):
     raise SizingError("no bank unit meets the step and window targets")
 
 
+def settle(design, found, table):
+    """Keep each pair at the cell that the coupling table was read from where the sizing lands
+    one finger step from it, and find the needs again.
+
+    The wiring scales with the width tried, so two neighbouring cells can each size the other
+    and the extraction and the sizing would take turns between them."""
+    s = design.sizes
+    changes = {}
+    for pair, width, count in (("p1", "w1", "f1"), ("p3", "w3", "f3")):
+        cell = cells.from_name(table[pair]["cell"])
+        drawn = tech.snap(cell.w * 2 * cell.fingers)
+        if 2 * cell.fingers == getattr(s, count) and 0 < abs(drawn - getattr(s, width)) <= PAIR_STEP * getattr(s, count) + 1e-9:
+            changes[width] = drawn
+    if not changes:
+        return design, found
+    design = Design(design.tables, replace(s, **changes), design.bank, design.fixed, design.layout)
+    return design, needs(design)
+
+
 # PARAMETER SET
 def device(width, length):
-    count = fingers(width) if width > 1.5 * FINGER else 1
-    return {"w": tech.snap(width), "l": length, "ng": count}
+    return switch_device(width, 1.5 * FINGER) | {"l": length}
 
 
 def fixed_cap(farads):
@@ -410,11 +466,11 @@ def fixed_cap(farads):
 def parameters(design, predictions=None):
     s = design.sizes
     found = {
-        "p1": device(s.w1, s.l1) | {"ng": s.f1},
+        "p1": {"w": s.w1, "l": s.l1, "ng": s.f1},
         "h1": device(s.wh1, s.lh),
-        "p3": device(s.w3, s.l3) | {"ng": s.f3},
+        "p3": {"w": s.w3, "l": s.l3, "ng": s.f3},
         "h3": device(s.wh3, s.lh),
-        "p2": device(s.w2, s.l2) | {"ng": s.f2},
+        "p2": {"w": s.w2, "l": s.l2, "ng": s.f2},
         "reset_d": device(s.w_reset_d, s.l_switch),
         "sample": device(s.w_sample, s.l_switch),
         "reset_out": device(s.w_reset_out, s.l_switch),
@@ -553,7 +609,37 @@ ROWS = [
 ]
 
 
-def report(design, predictions):
+WIRING_ROWS = [
+    ("drains", "drain to drain"),
+    ("tail", "drain to tail"),
+    ("gate", "drain to its own gate"),
+    ("gate_other", "drain to the other gate"),
+    ("ground", "drain to substrate"),
+    ("gate_tail", "gate to tail"),
+    ("tail_ground", "tail to substrate"),
+]
+
+
+def wiring_report(table):
+    wiring = {pair: coupling.wiring(table[pair]) for pair in coupling.PAIRS}
+    lines = ["The model carries the extracted wiring of the two pair cells, each figure the larger of the two sides,",
+             "and the coupling of each D into its own side's Y and OUT. The coupling table",
+             f"({coupling.TABLE.name}, written by {coupling.COMMAND}) gives them.", "",
+             f"| figure (fF) | P1 on D, {table['p1']['cell']} | P3 on X, {table['p3']['cell']} |",
+             "| --- | --- | --- |"]
+    for field, label in WIRING_ROWS:
+        lines.append(f"| {label} | {getattr(wiring['p1'], field) * 1e15:.2f} | {getattr(wiring['p3'], field) * 1e15:.2f} |")
+    lines += [f"| drain junction over the schematic device's, as the kit simulates both | {wiring['p1'].junction:.2f} "
+              f"| {wiring['p3'].junction:.2f} |", ""]
+    for figure, label in (("d_y", "D to Y"), ("d_out", "D to OUT")):
+        entry = table["block"][figure]
+        source = ("an allowance until the block is extracted" if entry["from"] == "allowance"
+                  else f"from `{entry['from']}`")
+        lines.append(f"- {label}: {entry['ff']:g} fF on each side, {source}.")
+    return lines
+
+
+def report(design, predictions, table=None):
     s = design.sizes
     lines = [
         f"<!-- Written by {COMMAND}. Regenerate it, do not edit it. -->",
@@ -561,8 +647,9 @@ def report(design, predictions):
         "# Residue amplifier sizing",
         "",
         "The gm/ID tables and the table-based model of the core gave these sizes and figures.",
-        "The figures are the model's, not a simulation's. Each corner uses the code the model predicts for the",
-        "schematic, where a cap_cmim on each D node stands in for the sheet capacitance of the extracted bank.",
+        "The figures are the model's, not a simulation's. The model carries the layout parasitics listed below,",
+        "which the schematic lacks. Each corner uses the code the model predicts for the schematic, where a",
+        "cap_cmim on each D node stands in for the sheet capacitance of the extracted bank.",
         "",
         "| device | w (um) | l (um) | fingers |",
         "| --- | --- | --- | --- |",
@@ -574,8 +661,10 @@ def report(design, predictions):
         lines.append(f"| {name} | {entry['w']:g} | {entry['l']:g} | {entry['ng']} |")
     cap = fixed_cap(design.fixed + sheet(design.bank.unit) * 1e-15)
     lines += ["", f"Bank: {design.bank.name}. Fixed MIM on each D: "
-              + (f"{cap['w']:g} um square." if cap else "none."), "",
-              "| figure | " + " | ".join(predictions) + " |",
+              + (f"{cap['w']:g} um square." if cap else "none."), ""]
+    if table:
+        lines += wiring_report(table) + [""]
+    lines += ["| figure | " + " | ".join(predictions) + " |",
               "| --- |" + " --- |" * len(predictions)]
     for key, label, form in ROWS:
         cells = [form.format(value[key]) if key in value else "" for value in predictions.values()]
@@ -598,11 +687,18 @@ def main(argv=None):
     parser.add_argument("--parameters", type=pathlib.Path, default=schematic.PARAMETERS)
     parser.add_argument("--report", type=pathlib.Path, default=REPORT)
     parser.add_argument("--jobs", type=int, default=JOBS)
+    parser.add_argument("--coupling", type=pathlib.Path, default=coupling.TABLE,
+                        help="extracted coupling of the pair cells (default: the committed table)")
     arguments = parser.parse_args(argv)
     started = time.monotonic()
     try:
+        table = coupling.load(arguments.coupling)
         tables = gmid.load()
-        design, found = size(tables)
+        design, found = size(tables, layout=coupling.layout(table))
+        design, found = settle(design, found, table)
+
+        # The table holds only for the cells it was extracted from, so new sizes need a new extraction
+        coupling.require(table, design.sizes)
         predictions = {name: plain(value) for name, value in predict(design, found, arguments.jobs).items()}
     except (SizingError, model.ModelError, ValueError) as error:
         print(f"sizing failed: {error}", file=sys.stderr)
@@ -613,7 +709,7 @@ def main(argv=None):
     schematic.check(found_parameters)
     text = json.dumps({"note": f"Written by {COMMAND}. Regenerate it, do not edit it.", **found_parameters}, indent=1)
     arguments.parameters.write_text(text + "\n")
-    arguments.report.write_text(report(design, predictions))
+    arguments.report.write_text(report(design, predictions, table))
     print(f"wrote {arguments.parameters} and {arguments.report} in {seconds:.0f} s")
     return 0
 

@@ -2,7 +2,7 @@
 
 insetcells is a Python library that draws layout primitives for IHP SG13G2 (sg13_lv_nmos, sg13_lv_pmos, cap_cmim) with klayout.db. It is meant to build the fully dynamic blocks of a pipelined SAR ADC, the residue amplifier and the DLL that times it, from these primitives. Every cell comes out of code: the layout, the xschem schematic and symbol, the SPICE netlist that xschem writes and the LEF view are generated from one parameter set, and each cell is signed off on its extracted netlist.
 
-Today the primitives are built: the matched differential pair, the guard ring, the current-starved inverter, the cap_cmim unit and the switched capacitor bank. The 61 cells in `signoff/primitives.toml` pass DRC, LVS, extraction and the LEF check in sign-off, and the benches of the pair, the inverter and the bank run on their extracted netlists at the nine corners. CACE datasheets of the primitives are in `doc/datasheets/`. The residue amplifier is sized by code from gm/ID tables of the kit's devices, and its schematic, symbol and benches exist. Its layout does not, so `signoff/residue_amp.toml` holds the gain, linearity, offset, common-mode, timing and energy rows to the schematic. `doc/residue_amp.rst` describes the design and its results. The DLL is not built yet. `signoff/pending` lists every item that is still open, including the amplifier's rows until its layout exists, its Verilog-A model and the P3 fault that the common-mode row does not catch, three matched pairs whose extracted drains differ by more than 0.2 fF and the bank whose bits share their plates, whose carry steps miss their rows.
+Today the primitives are built: the matched differential pair, the guard ring, the current-starved inverter, the cap_cmim unit and the switched capacitor bank. The 65 cells in `signoff/primitives.toml` pass DRC, LVS, extraction and the LEF check in sign-off, and the benches of the pair, the inverter and the bank run on their extracted netlists at the nine corners. CACE datasheets of the primitives are in `doc/datasheets/`. The residue amplifier is sized by code from gm/ID tables of the kit's devices and the extracted wiring of its pair cells, and its schematic, symbol, layout and LEF view come from one parameter set. The layout passes DRC and LVS, and `signoff/residue_amp.toml` judges every row on its extracted netlist. Every binding row with a bench is met there but the energy, which the layout's clock and bank-gate wiring puts at 1.4 to 1.6 pJ against 1 pJ. `doc/residue_amp.rst` describes the design, its layout and its results. The DLL is not built yet. `signoff/pending` lists every item that is still open, including the amplifier's energy, its Verilog-A model, the offset rows at FF and SS and the P3 fault that the common-mode row does not catch, three matched pairs whose extracted drains differ by more than 0.2 fF and the bank whose bits share their plates, whose carry steps miss their rows.
 
 ## Commands
 
@@ -22,7 +22,8 @@ Other targets:
 | `make cace` | runs the CACE datasheets of the primitives at the typical corner on the extracted netlists and writes them to `build/datasheets/` |
 | `make datasheets` | the same at every sign-off corner, written to `doc/datasheets/` with the command and date of the run |
 | `make tables` | reruns the gm/ID characterisation bench at nine corners and rewrites the committed tables (about 6 s on four cores) |
-| `make sizing` | sizes the residue amplifier from the tables and rewrites its committed parameter set and the sizing report (about 1 minute on four cores) |
+| `make sizing` | sizes the residue amplifier from the tables and rewrites its committed parameter set and the sizing report (about 30 s on four cores) |
+| `make picture` | renders the amplifier's layout with KLayout and the kit's layer colours into `doc/residue_amp.png`, and without the bank's MIM and top metals into `doc/residue_amp_devices.png` |
 
 The project needs these tools on the machine:
 
@@ -56,7 +57,7 @@ views = write_views(CapBank(bits=6, fraction=2, coupling=10.0, shield=1), "mine"
 
 | primitive | name | parameters and bounds |
 | --- | --- | --- |
-| matched pair | `diffpair_{n,p}_wW_lL_fF_dD` | finger width w 0.3 to 10 µm, gate length l 0.13 to 10 µm, fingers per side and row f odd from 1 to 15, dummies at each row end d from 1 to 4 |
+| matched pair | `diffpair_{n,p}_wW_lL_fF_dD` | finger width w 0.3 to 10 µm, gate length l 0.13 to 10 µm, fingers per side and row f from 1 to 15, dummies at each row end d from 1 to 4. An odd f puts each drain at a row end with its dummies on it. An even f ends every row in the common source, so no dummy sits on a drain |
 | current-starved inverter | `csinv_nWxL_pWxL_snWxL_spWxL` | w 0.3 to 10 µm and l 0.13 to 10 µm for each of the inverter NMOS and PMOS and the starving NMOS and PMOS (wn and ln, wp and lp, wsn and lsn, wsp and lsp), one finger each |
 | cap_cmim unit | `mimcap_wW_lL` | w and l from 1.14 to 75 µm and an area w times l of at least 1.3 µm², which rules out only 1.14 by 1.14 µm (MIM.a, MIM.f, MIM.g) |
 | capacitor bank | `capbank_bB_uU_fF_sS_cC` and `_sh` | bits B 1 to 7, unit side U 1.145 to 2 µm, fraction F 1, 2 or 4 (the low bits float a half or a quarter of a unit), at least 2 bits with fraction 2 and at least 3 bits with fraction 4, switch width S 0.35 to 1 µm, coupling MIM side C 0 (none) or 1.145 to 40 µm, shield 0 or 1 (`_sh`) for a plate of its own under every unit inside a VSS grid. Every switch must lie within 19 µm of its ring (LU.b with margin) |
@@ -110,7 +111,7 @@ The amplifier follows the architecture's plan: P1 on a shared clocked header cha
 | `G0` to `G6` | in | gain code; a set bit floats its slices during amplification, and a higher code lowers the gain |
 | `VDD`, `VSS` | supply | 1.2 V and ground |
 
-`make sizing` derives every width from the gm/ID tables (`insetcells/blocks/residue_amp/gmid_tables.csv`, written by `make tables` from `benches/gmid.sp`) and from the targets of the budget. It checks its choices with a table-based model of the core, and writes the parameter set `insetcells/blocks/residue_amp/residue_amp.json`, which holds the code it predicts at every corner, and the sizing report in `doc/`. `make build` writes the schematic, symbol and netlist from the parameter set.
+`make sizing` derives every width from the gm/ID tables (`insetcells/blocks/residue_amp/gmid_tables.csv`, written by `make tables` from `benches/gmid.sp`) and from the targets of the budget. It checks its choices with a table-based model of the core, and writes the parameter set `insetcells/blocks/residue_amp/residue_amp.json`, which holds the code it predicts at every corner, and the sizing report in `doc/`. The sizing also reads the extracted coupling of the two pair cells that the layout places from `insetcells/blocks/residue_amp/coupling.json`, written by `python -m insetcells.blocks.residue_amp.coupling`, and refuses sizes that place other cells until they are extracted. `make build` writes the schematic, symbol, netlist, layout and LEF view from the parameter set, and a pre-layout netlist with a stand-in MIM for the bank's sheet on each D that only the sizing tests read.
 
 The benches run the block in one xschem testbench (`benches/residue_amp/testbench.sch`) at the 100 MHz timing of the architecture, with the coarse DAC precharged and then floating, and 200 fF cap_cmim loads. From the command line:
 
@@ -123,7 +124,9 @@ python -m insetcells.blocks.residue_amp.bench energy --corner ff_85
 python -m insetcells.blocks.residue_amp.offset --corner tt_27
 ```
 
-Every bench but `offset` calibrates first. The first bench of a corner and mismatch sample keeps its calibration in `build/calibration`, under a digest of the netlist, the corner's models, the testbench and the code, and the others read it. `offset` runs at the code the sizing predicts.
+The layout is drawn on its own by `python -m insetcells.blocks.residue_amp.layout --out DIR [--parameters FILE]`. It refuses a pair device whose finger count does not split over the pair's two rows, a P3 pair whose columns would meet P1's (P3 needs four fingers fewer than P1), and a NAND pull-down of an odd count of fingers above one. The bank's top plate leaves the bank on TopMetal2, over the bank's VSS frame.
+
+Every bench calibrates first, from the code that the sizing predicts for the netlist it runs on. The first bench of a corner keeps its calibration in `build/calibration`, under a digest of the netlist, the corner's models, the testbench and the code, and the others read it. `offset` runs one transient a sample at the code calibrated for its corner without mismatch.
 
 Calibration starts from the predicted code, searches on the span of the outputs at ±12.5 mV and prints `code`, `gain`, `error_pct` (absolute), `error_signed_pct`, `bracketed` and the fine-stage readout. It exits normally when no code brackets 4.0.
 
@@ -135,11 +138,11 @@ Calibration starts from the predicted code, searches on the span of the outputs 
 | `insetcells/devices.py` | own MOS rows with shared diffusion, contacted strips and end dummies |
 | `insetcells/cells.py` | the sign-off list, the views of a cell and the parameter sets read from names |
 | `insetcells/primitives/` | guard ring, matched pair, ringed transistor, current-starved inverter, cap_cmim unit, capacitor bank |
-| `insetcells/views/` | xschem schematic and symbol writers and the LEF writer |
+| `insetcells/views/` | xschem schematic and symbol writers, the LEF writer and the layout renderer |
 | `insetcells/checks/` | the layout check and the capacitance balance measurement |
 | `insetcells/measure/` | the bank's removal reader and the stage delay reader that the benches run |
 | `insetcells/datasheet.py` | runs the CACE datasheets on the extracted netlists and writes them |
-| `insetcells/blocks/residue_amp/` | the amplifier's gm/ID tables, model, sizing, parameter set, schematic generator and benches |
+| `insetcells/blocks/residue_amp/` | the amplifier's gm/ID tables, model, sizing, extracted coupling of its pairs, parameter set, schematic and layout generators, benches and the study of its well junctions |
 | `insetcells/calibrate.py` | the gain calibration search, which takes any measurement of the output span at a list of codes |
 | `benches/` | ngspice decks of the own sign-off rows |
 | `cace/` | CACE datasheets, templates and scripts of the primitives |
