@@ -31,10 +31,10 @@ CORNER = (389.8354, 0.51, 0.3029153)            # doutcapcorner_mod cjsw, php, m
 CORNER_LENGTH = 14.4    # doutcapcorner's pj, um, the same for every instance
 MODEL = "ddnwpsub"
 
-# Levels while P2 conducts, from the cm bench's deck at tt_27 and code 61 with the inner nodes
-# written out: T1 and T3 2 ns after CLKA falls, X averaged over the first 2.5 ns. X itself swings
-# from near 0 V in reset to VDD once P2 is off.
-BIAS = {"T1": 1.07, "T3": 1.18, "XP": 0.88, "XN": 0.88}
+# Levels while P2 conducts, from the cm bench's deck on the extracted block at tt_27 and code 86
+# with the inner nodes written out: T1 and T3 2 ns after CLKA falls, X averaged over the first
+# 2.5 ns. X itself swings from about 0.33 V in reset to VDD once P2 is off.
+BIAS = {"T1": 1.07, "T3": 1.20, "XP": 0.92, "XN": 0.92}
 
 
 class WellError(ValueError):
