@@ -58,7 +58,7 @@ Severity is *serious* where the case breaks a binding row or the function, and *
      - serious
      - About 5500 amplifications in 3600 core-seconds, and no extracted transient timed yet.
      - Calibration starts from the code the sizing predicts and takes a secant step from the measured slope (A3). The benches of a corner share one calibration, the offset samples run at the predicted code, and every bench puts all its inputs and codes into one transient. The step control of the benches is 1.5 times faster than a fixed 10 ps step and closer to a 2.5 ps run.
-     - One amplification of the schematic takes about 2.5 s of one thread at tt_27 with the benches' step control, and each transient adds about 2 s. One period of the extracted block takes 3.3 to 3.5 s behind its warm-up, and each further period about 1.8 s, 1.5 times the schematic's. The offset of a sample now comes from one transient, interpolated between -12.5 and +12.5 mV, and its 40 samples share the calibration of their corner without mismatch. The rows on the extracted netlist take 103 transients (gain 24, linearity 9, cm 9, offset 49, timing 3, energy 9), and their spec ran in 514 s on two processes outside CI. The closing note of each amplifier issue gives the CI time.
+     - One amplification of the schematic takes about 2.5 s of one thread at tt_27 with the benches' step control, and each transient adds about 2 s. One period of the extracted block took 3.3 to 3.5 s behind its warm-up, and each further period about 1.8 s, 1.5 times the schematic's (one transient at tt_27 timed on 2026-12-21 on a shared machine). The offset of a sample now comes from one transient, interpolated between -12.5 and +12.5 mV, and its 40 samples share the calibration of their corner without mismatch. The rows on the extracted netlist take 103 transients (gain 24, linearity 9, cm 9, offset 49, timing 3, energy 9). In the CI run of 2026-12-21 on two cores at commit 2ead285 the amplifier's spec took 638 s and its faults 205 s. The closing note of each amplifier issue gives the CI time.
    * - S1
      - serious
      - Error figures with only a maximum pass however far low they are. A bank that reaches only 3.4 at SS prints -15 %, and the same holds for a DLL locked at 4.5 ns and a model with half the real time.
@@ -181,17 +181,17 @@ Severity is *serious* where the case breaks a binding row or the function, and *
      - LVS of the block in the sign-off run of 2026-12-21 on the extracted netlist.
    * - L6
      - serious
-     - Magic writes a net's whole diffusion onto the first dummy it meets on the net (D4). With a dummy at each end of P2, the record of X+ landed on a P3 dummy, whose bulk is T3, and that of X- on a P2 dummy, whose bulk is X- itself. As the kit simulates them, X+ and X- differed by 10.5 fF.
+     - Magic writes a net's whole diffusion onto the first dummy it meets on the net (D4). With a dummy at each end of P2, the record of X+ landed on a P3 dummy, whose bulk is T3, and that of X- on a P2 dummy, whose bulk is X- itself. As the kit simulates them, X+ and X- differed by 10.5 fF (``balance_residue_amp`` bench on the layout before the fix).
      - P2 has no dummies, so every dummy on X is one of P3's on both sides.
      - ``balance_x`` row: 0.03 fF.
    * - L7
      - serious
-     - With an odd count of fingers in a row, each drain of P1 carries a dummy at opposite ends of the two rows. In the block Magic gave the as=0 record to the outer strip's dummy on D+ and to the inner strip's on D-, and the kit recomputes such a device from w, so D+ and D- differed by 0.37 fF.
+     - With an odd count of fingers in a row, each drain of P1 carries a dummy at opposite ends of the two rows. In the block Magic gave the as=0 record to the outer strip's dummy on D+ and to the inner strip's on D-, and the kit recomputes such a device from w, so D+ and D- differed by 0.37 fF (``balance_residue_amp`` bench on the layout before the fix).
      - The pair generator also draws an even count of fingers in a row. The row then ends in the common source, the dummies sit on it, and no drain touches a dummy. The sizing gives P1 and P3 such counts, and four pairs of this kind are in the primitives' sign-off, the amplifier's two among them.
      - ``balance_d`` row: 0.0001 fF. The drains of the four even pairs agree within 0.00001 fF (primitives' balance rows).
    * - L8
      - minor
-     - INN's columns pass under INP's track on their way to their own, which shields part of INP from the substrate. The inputs differed by 0.35 fF.
+     - INN's columns pass under INP's track on their way to their own, which shields part of INP from the substrate. The inputs differed by 0.35 fF (``balance_residue_amp`` bench on the layout before the fix).
      - INP's columns run on two tracks past their own.
      - ``balance_in`` row: 0.065 fF.
    * - L9
@@ -211,6 +211,6 @@ Severity is *serious* where the case breaks a binding row or the function, and *
      - The well study of the design note (``python -m insetcells.blocks.residue_amp.wells`` and the bench command lines at ss_27 and tt_27).
    * - L12
      - serious
-     - The extracted block takes 1.42 to 1.62 pJ a period against the 1 pJ row. The routing of the clock buffers and bank gates adds about 0.9 pJ: each SW net carries 65 to 96 fF, of which 4 to 11 fF lie inside each bank, CKB 102 fF, and CK, SM, RS, SMB and RSB 37 to 57 fF. Most of it lies between neighbouring tracks of the channel and between the bank's SW columns, which run side by side from the bank up to their tracks.
+     - The extracted block takes 1.42 to 1.62 pJ a period against the 1 pJ row. The routing of the clock buffers and bank gates adds about 0.9 pJ: each SW net carries 65 to 96 fF, of which 4 to 11 fF lie inside each bank, CKB 102 fF, and CK, SM, RS, SMB and RSB 37 to 57 fF (capacitors summed from the extracted netlists of the block and of the bank cell). Most of it lies between neighbouring tracks of the channel and between the bank's SW columns, which run side by side from the bank up to their tracks.
      - Open. The bank gates are to move beside their banks, which shortens every SW net, and the clock tracks are to be spread.
      - ``energy`` row, in signoff/pending with its figure.

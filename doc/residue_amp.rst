@@ -344,7 +344,7 @@ Every binding row with a bench is met on the extracted netlist but the energy, w
 - The layout adds 0.70 to 0.84 ns at SS, and the extracted block meets the 3 ns row by 30 ps at ss_85. The sizing's model carries the pair cells' wiring and read 2.46 ns at ss_27. The wiring that the block adds around the cells is not in it: D carries 4.98 fF to T1 against the cell's 3.76 fF, and 1.67 fF to X.
 - Calibration picks codes 15 to 40 higher after extraction (43 to 100), close to the sizing's prediction for the extracted bank (52 to 97). The gain errors are larger than before layout, and largest at the highest codes, where one slice is the largest share of what D carries.
 - The systematic offset of -0.15 to -0.20 mV comes from the layout. The balance rows hold D, X, OUT and the inputs within 0.07 fF, and its cause is not traced yet.
-- The energy misses by 0.42 to 0.62 pJ. The SW nets carry 65 to 96 fF each, CKB 102 fF and the other clock nets 37 to 57 fF, against 4 to 11 fF per bit inside a bank. The bank gates and the clock buffers have to move close to their loads (design review L12).
+- The energy misses by 0.42 to 0.62 pJ. The SW nets carry 65 to 96 fF each, CKB 102 fF and the other clock nets 37 to 57 fF, against 4 to 11 fF per bit inside a bank (capacitors summed from the extracted netlists of the block and of the bank cell). The bank gates and the clock buffers have to move close to their loads (design review L12).
 - The offset sigma read 1.76 mV on the extracted netlist against 2.06 mV before layout, with the same 40 seeds.
 
 Fault of P3

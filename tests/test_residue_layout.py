@@ -95,6 +95,13 @@ def test_wider_p1_is_drawn():
     assert layout_check.check_cell(canvas.layout, canvas.cell) == []
 
 
+def test_bank_whose_top_is_not_a_topmetal1_sheet_is_refused():
+    parameters = copy.deepcopy(PARAMETERS)
+    parameters["bank"]["coupling"] = 12.0
+    with pytest.raises(ValueError, match="TOP is on Metal5"):
+        layout.build(parameters)
+
+
 def test_nand_of_three_fingers_is_refused():
     entry = {"w": 1.5, "l": 0.13, "ng": 3}
     with pytest.raises(ValueError, match="even count"):

@@ -153,7 +153,14 @@ def test_small_amplifier_wells_are_named(tmp_path):
 
 def test_missing_gds_fails(tmp_path, capsys):
     assert wells.main(["--gds", str(tmp_path / "none.gds")]) == 1
-    assert "no layout" in capsys.readouterr().err
+    assert "file not found" in capsys.readouterr().err
+
+
+def test_file_that_is_not_gds_fails(tmp_path, capsys):
+    path = tmp_path / "text.gds"
+    path.write_text("not a layout\n")
+    assert wells.main(["--gds", str(path)]) == 1
+    assert "not a GDS stream" in capsys.readouterr().err
 
 
 def test_extra_well_fails(tmp_path):

@@ -28,6 +28,61 @@ def test_widths_split_into_even_fingers_on_the_grid(width):
     assert tech.snap(snapped / count) == pytest.approx(snapped / count)
 
 
+
+@pytest.mark.parametrize("width, count", [(7.9, 4), (8.1, 4), (12.0, 8), (13.44, 8), (19.9, 8), (20.1, 12)])
+def test_pair_fingers_are_a_multiple_of_four_near_two_um(width, count):
+    assert sizing.pair_fingers(width) == count
+
+
+@pytest.mark.parametrize("width", [8.28, 9.6, 13.44])
+def test_pair_fingers_are_whole_steps_of_20_nm(width):
+    snapped, count = sizing.pair_width(width)
+    steps = snapped / count / sizing.PAIR_STEP
+    assert steps == pytest.approx(round(steps), abs=1e-9)
+    assert abs(snapped - width) <= count * sizing.PAIR_STEP / 2 + 1e-9
+
+
+@pytest.mark.parametrize("width, below, count", [(16.0, 12, 8), (16.0, 8, 4), (8.0, 12, 4), (24.0, 12, 8)])
+def test_p3_takes_four_fingers_fewer_than_p1_when_it_would_match_it(width, below, count):
+    assert sizing.pair_fingers(width, below=below) == count
+
+
+def test_p3_under_a_four_finger_p1_is_refused():
+    with pytest.raises(sizing.SizingError, match="fewer fingers than P1"):
+        sizing.pair_fingers(8.0, below=4)
+
+
+# SETTLING ON THE EXTRACTED CELLS
+class Recorded:
+    def __init__(self, tables, sizes, bank, fixed=0.0, layout=None):
+        self.tables, self.sizes, self.bank, self.fixed, self.layout = tables, sizes, bank, fixed, layout
+
+
+TABLE = {"p1": {"cell": "diffpair_p_w1p56_l0p3_f4_d1"}, "p3": {"cell": "diffpair_p_w2p08_l0p3_f2_d1"}}
+
+
+def sized(w1, f1=8, w3=8.32, f3=4):
+    sizes = model.Sizes(w1=w1, l1=0.3, w3=w3, l3=0.3, w2=2.54, l2=0.13, wh1=1.91, wh3=4.17, f1=f1, f3=f3)
+    return Recorded(None, sizes, None)
+
+
+@pytest.mark.parametrize("w1, settled", [(12.32, True), (12.64, True), (12.30, False), (12.66, False)])
+def test_pair_one_step_from_the_table_cell_takes_that_cell(monkeypatch, w1, settled):
+    monkeypatch.setattr(sizing, "Design", Recorded)
+    monkeypatch.setattr(sizing, "needs", lambda design: "needs again")
+    design, found = sizing.settle(sized(w1), "needs", TABLE)
+    assert design.sizes.w1 == (12.48 if settled else w1)
+    assert found == ("needs again" if settled else "needs")
+    assert design.sizes.w3 == 8.32
+
+
+def test_pair_of_another_finger_count_keeps_its_width(monkeypatch):
+    monkeypatch.setattr(sizing, "Design", Recorded)
+    monkeypatch.setattr(sizing, "needs", lambda design: "needs again")
+    design, found = sizing.settle(sized(12.4, f1=12), "needs", TABLE)
+    assert (design.sizes.w1, found) == (12.4, "needs")
+
+
 # BANK CAPACITANCE, against sums of the kit's 1.5 fF/um2 and 0.04 fF/um
 def test_bank_at_code_zero_is_every_unit_and_the_sheet():
     bank = capbank.CapBank(unit=1.24, fraction=4, shield=1)

@@ -121,11 +121,11 @@ def capacitances(netlist, nets):
 
 def between(netlist, first, second):
     """fF of the capacitors between two nets, both of which the netlist must hold."""
-    for net in (first, second):
-        if net.lower() not in netlist.nets:
-            raise CouplingError(f"net {net} is not in {netlist.path}")
-    ends = {first.lower(), second.lower()}
-    return sum(capacitor.farads for capacitor in netlist.capacitors if set(capacitor.nodes) == ends) / FEMTO
+    try:
+        capacitors = balance.coupling(netlist, first, second)
+    except balance.BalanceError as error:
+        raise CouplingError(str(error)) from None
+    return sum(capacitor.farads for capacitor in capacitors) / FEMTO
 
 
 def junction(netlist, net, folder=None):

@@ -239,6 +239,9 @@ def bank(layout, parameters):
             canvas.box(tech.METAL3, x - HALF, y - END, x + HALF, whole.top)
             terminals.append(Terminal("VSS", x, y - END, whole.top, True))
         elif label == "TOP":
+            if metal != tech.METALS.index(tech.TOPMETAL1):
+                raise ValueError(f"{source.cell.name}: TOP is on {lef.LAYER_NAMES[metal]}, and the layout takes D "
+                                 f"only from a TopMetal1 sheet; give a bank without a coupling MIM")
             hits = [polygon.bbox().to_dtype(tech.DBU) for polygon in source.region(tech.TOPMETAL1).merged().each()
                     if polygon.inside(db.Point(round(point.x / tech.DBU), round(point.y / tech.DBU)))]
             if len(hits) != 1:

@@ -10,6 +10,7 @@ import klayout.db as db
 
 from insetcells import tech
 from insetcells.blocks.residue_amp import schematic
+from insetcells.checks import layout as layout_check
 
 COMMAND = "python -m insetcells.blocks.residue_amp.wells"
 ROOT = pathlib.Path(__file__).resolve().parents[3]
@@ -74,15 +75,10 @@ def wells(layout, cell):
 
 
 def read(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise WellError(f"no layout at {path}; run make build")
-    layout = db.Layout()
-    layout.read(str(path))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise WellError(f"{path} has {len(tops)} top cells, not one")
-    return layout, tops[0]
+    try:
+        return layout_check.read(pathlib.Path(path))
+    except layout_check.ReadError as error:
+        raise WellError(f"{path}: {error}; run make build") from None
 
 
 # CONNECTIVITY

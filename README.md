@@ -124,7 +124,7 @@ python -m insetcells.blocks.residue_amp.bench energy --corner ff_85
 python -m insetcells.blocks.residue_amp.offset --corner tt_27
 ```
 
-The schematic netlist that LVS reads holds only the drawn devices, so it lacks the bank's sheet, and `signoff sim ... --schematic` runs on it with too little gain (2.97 where the pre-layout netlist read 4.05, at tt_27 and code 49 with the first sizes of 2026-12-21). Figures before layout come from the benches run on `build/netlist/residue_amp_prelayout.spice` (give it as `--netlist` to a bench).
+The schematic netlist that LVS reads holds only the drawn devices, so it lacks the bank's sheet, and `signoff sim ... --schematic` runs on it with too little gain for calibration to reach 4.0. Figures before layout come from the benches run on `build/netlist/residue_amp_prelayout.spice` (give it as `--netlist` to a bench).
 
 The layout is drawn on its own by `python -m insetcells.blocks.residue_amp.layout --out DIR [--parameters FILE]`. It refuses a pair device whose finger count does not split over the pair's two rows, a P3 pair whose columns would meet P1's (P3 needs four fingers fewer than P1), and a NAND pull-down of an odd count of fingers above one. The bank's top plate leaves the bank on TopMetal2, over the bank's VSS frame.
 
