@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of the first release was reviewed before any design work by reviewers who had only the specification and the architecture. Each finding R1 to R9 and M1 to M7 came with a failing case, and the architecture was fixed before design started. A second reading of the architecture and the specification added S1 to S4, found by reasoning with nothing simulated. D1 to D4 came up while the primitives were drawn, and A1 to A4 while the residue amplifier was sized and its schematic simulated. L1 to L4 come from the layout review, which read the sized schematic before the amplifier's layout was drawn, and L5 to L12 came up while it was drawn and extracted.
+The architecture of the first release was reviewed before any design work by reviewers who had only the specification and the architecture. Each finding R1 to R9 and M1 to M7 came with a failing case, and the architecture was fixed before design started. A second reading of the architecture and the specification added S1 to S4, found by reasoning with nothing simulated. D1 to D4 came up while the primitives were drawn, and A1 to A4 while the residue amplifier was sized and its schematic simulated. L1 to L4 come from the layout review, which read the sized schematic before the amplifier's layout was drawn, L5 to L12 came up while it was drawn and extracted, and L13 to L15 while its rows were brought onto the extracted netlist.
 
 Severity is *serious* where the case breaks a binding row or the function, and *minor* where it costs margin, time or a stretch row. A test or run marked *later* belongs to a part that is not built yet, and its row stays in signoff/pending until the run exists. Figures of the amplifier come from the sizing report (Residue amplifier sizing, written by ``make sizing``) and, where a row says extracted, from ``signoff run signoff/residue_amp.toml -j 4`` of 2026-12-21 on the extracted netlist.
 
@@ -28,7 +28,7 @@ Severity is *serious* where the case breaks a binding row or the function, and *
      - serious
      - Amplification time at SS with a gain of 4.0. The probe devices need about 3.7 ns once the wcs load, the CLKA buffer and the P2 turn-off tail are counted.
      - The sizing scales the P3 branch until its model meets 2.4 ns at ss_27 with the gain at 4.0. The model starts the core at the CLKA buffer's delay and counts the tail that P2's drain overlap couples into the output (A2).
-     - The sizing predicts 2.39, 2.46 and 2.55 ns at ss_0, ss_27 and ss_85 with the extracted wiring of the pair cells, and the sizing test holds the prediction at ss_27 to the ``timing`` bench at the same code within 20 %. The extracted block read 2.92, 2.94 and 2.97 ns against the 3 ns row (L1).
+     - The sizing predicts 2.62, 2.66 and 2.74 ns at ss_0, ss_27 and ss_85 for the extracted block with the routing that it reads from the block's extraction, and 2.37 to 2.49 ns for the pre-layout netlist. The sizing tests hold the prediction at ss_27 to the ``timing`` bench at the same code within 20 %, on the pre-layout netlist and on a fresh extraction (2.66 against 2.67 ns). The sign-off run of 2026-12-21 read 2.73, 2.77 and 2.81 ns on the extracted block. At 1.14 V the block misses the row (L13).
    * - R4
      - serious
      - P3 narrowed to a quarter keeps its gm/I, so the common-mode shift at the calibrated code can fall and the planted fault escape the cm_shift row.
@@ -48,7 +48,7 @@ Severity is *serious* where the case breaks a binding row or the function, and *
      - serious
      - A single ABBA row puts both outer strips and both dummies on the drain of A, about 5 fF more on D+ and 2.7 mV of systematic offset.
      - Cross-coupled quad in two rows, each drain with one outer strip and one dummy in each row.
-     - Balance rows of the primitives' sign-off on every listed pair. Three pairs miss by 0.21 to 0.36 fF through Magic's dummy diffusions (D4) and stand in signoff/pending. The extracted amplifier's systematic offset is -0.15 to -0.20 mV at the nine corners.
+     - Balance rows of the primitives' sign-off on every listed pair. Three pairs miss by 0.21 to 0.36 fF through Magic's dummy diffusions (D4) and stand in signoff/pending. In the sign-off run of 2026-12-21 the extracted amplifier's balance rows hold D, X, OUT and the inputs within 0.031 fF, and its systematic offset is -0.13 to -0.20 mV at the nine corners.
    * - R8
      - serious
      - One Verilog-A parameter set for nine corners misses the time by more than 10 % at SS and FF, and a model fitted to the extracted runs agrees by construction.
@@ -78,7 +78,7 @@ Severity is *serious* where the case breaks a binding row or the function, and *
      - serious
      - The offset sigma binds at FF and SS, where I/gm is larger, but mismatch runs only at the typical corners.
      - The 40 seeds also run at the worst FF and SS corners as the project's own rows, and at all nine corners before a release.
-     - Not in CI yet, because the 80 extra runs do not fit the budget (R9). A run of 40 seeds outside CI (``signoff sim signoff/residue_amp.toml offset --corner ff_85,ss_0 --samples 40 --schematic``) read 2.67 mV at ff_85 and 1.87 mV at ss_0. Later: own rows at FF and SS.
+     - Own rows ``offset_ff`` at ff_85 and ``offset_ss`` at ss_85, 40 seeds each on the extracted block in CI: 1.86 and 1.56 mV in the sign-off run of 2026-12-21. A 40-seed run at every FF and SS corner chose the two (``signoff sim signoff/residue_amp.toml offset --corner ff_0,ff_27,ff_85,ss_0,ss_27,ss_85 --samples 40``, 1.63 to 2.15 mV on that morning's layout), and 200 seeds at ff_85 on the extracted block read 2.20 mV.
    * - M1
      - minor
      - A timing bench with a running CLKA. CLKA rises at 5 ns, P2 turns back on and the X nodes dump about 4 fC into each output.
@@ -138,7 +138,7 @@ Severity is *serious* where the case breaks a binding row or the function, and *
      - serious
      - The shielded bank's TopMetal1 sheet adds 28 fF to D after extraction, which its schematic does not have. Sized to centre the schematic's window, no code of the extracted bank reached down to 4.0 at eight corners. Sized without the sheet to centre the extracted window, a probe read 3.80 at code 0 on the schematic at ff_85.
      - The sizing centres the extracted window, with 5 % below and 12 % above each corner's need as a guard band for the model's error. The schematic holds only the devices that the layout draws. A pre-layout netlist of the same subcircuit adds a 4.3 µm cap_cmim on each D in place of the sheet (fit of five extracted banks), and only the sizing tests on the schematic read it (L4).
-     - Sizing tests of the bank's capacitance. Calibration brackets 4.0 at nine corners on the schematic (``gain`` bench) and on the extracted netlist, where the sizing predicts codes 52 to 97.
+     - Sizing tests of the bank's capacitance. Calibration brackets 4.0 at nine corners on the pre-layout netlist and on the extracted one, at codes 35 to 100 in the sign-off run of 2026-12-21. The sizing, which reads the block's routing from its extraction, predicts 62 to 106, and the calibration searches from there.
    * - A2
      - serious
      - P2's gate to drain overlap keeps coupling D into the output after P2 turns off. The differential output crept by about 1 mV per ns until both D nodes reached VDD, and the first sizes (P2 5.3 µm wide) settled in 3.18 ns at ss_27 against the 3 ns row.
@@ -158,12 +158,12 @@ Severity is *serious* where the case breaks a binding row or the function, and *
      - serious
      - Layout coupling on D. The P1-sized pair extracts 2.67 fF drain to drain, 2.74 fF drain to source and 1.03 fF gate to drain. With these and 2 fF of dummy junction on D at ss_85, calibration moved from code 55 to 34 and t_amp rose from 2.69 to 2.91 ns, and 0.3 fF from D to Y gives 3.03 ns. D to OUT coupling of 1.0 fF per side alone gives 3.10 ns. The balance rows pass all of it, because it is symmetric.
      - The sizing reads the extracted coupling of the two pair cells it places (``python -m insetcells.blocks.residue_amp.coupling`` writes the table) with 0.3 fF from D to Y and 0.3 fF from D to OUT on each side, and sizes for 2.4 ns at ss_27 with them. D runs alone on the lowest track of the channel, two tracks below X and seven below Y and OUT, and D+ meets D- only end to end on that track. Inside the pair cell each drain's track runs beside the other drain's, so the drains are not shielded there.
-     - The extracted block gives C(D+,D-) 3.13 fF, C(D,Y) 0.32 fF and C(D,OUT) 0.11 fF on each side (``balance_residue_amp`` bench) and amp_time 2.92 to 2.97 ns at SS in the sign-off run of 2026-12-21 on the extracted netlist, 30 ps under the row at ss_85.
+     - The extracted block gives C(D+,D-) 3.13 fF, C(D,Y) 0.32 fF and C(D,OUT) 0.11 fF on each side (``balance_residue_amp`` bench) and amp_time 2.73 to 2.81 ns at SS in the sign-off run of 2026-12-21. Copies of its netlist at ss_85 read 0.18 ns less without D's coupling into Y and OUT, 0.21 ns less without the wiring of CK, CKB and CLKA, and 0.11 ns less without that of T1 and T3 (``bench timing --netlist``, each calibrated again).
    * - L2
      - serious
      - The P3 quarter-width fault cannot be drawn. The patch set P3 to 1.635 µm, whose fingers are off the 5 nm grid for every count that the pair generator accepts, so the patched copy would not build and the gain entry would stop catching.
      - Pair devices get a count of fingers that is a multiple of four, each finger a whole number of 20 nm. P3 is 4 fingers of 2.08 µm, and the patch sets it to 2.08 µm, fingers of 0.52 µm.
-     - The layout test draws the quarter-width P3. Both P3 entries ran on the extracted block in the sign-off run of 2026-12-21 on the extracted netlist, and the gain entry caught the fault (44 to 51 %).
+     - The layout test draws the quarter-width P3. Both P3 entries ran on the extracted block in the sign-off run of 2026-12-21. The gain falls to 1.95 to 2.23 and the gain entry catches the fault, while the cm_shift entry reads 6.8 to 10.2 mV and misses (R4).
    * - L3
      - serious
      - P2 of each side has source and bulk on its own X node, so the pair generator's common source would short X+ to X-. Tying their wells to VDD instead moved ss_85 from 2.69 to 2.81 ns and cm_shift from 6.5 to 8.1 mV.
@@ -211,6 +211,21 @@ Severity is *serious* where the case breaks a binding row or the function, and *
      - The well study of the design note (``python -m insetcells.blocks.residue_amp.wells`` and the bench command lines at ss_27 and tt_27).
    * - L12
      - serious
-     - The extracted block takes 1.42 to 1.62 pJ a period against the 1 pJ row. The routing of the clock buffers and bank gates adds about 0.9 pJ: each SW net carries 65 to 96 fF, of which 4 to 11 fF lie inside each bank, CKB 102 fF, and CK, SM, RS, SMB and RSB 37 to 57 fF (capacitors summed from the extracted netlists of the block and of the bank cell). Most of it lies between neighbouring tracks of the channel and between the bank's SW columns, which run side by side from the bank up to their tracks.
-     - Open. The bank gates are to move beside their banks, which shortens every SW net, and the clock tracks are to be spread.
-     - ``energy`` row, in signoff/pending with its figure.
+     - The first layout took 1.42 to 1.62 pJ a period against the 1 pJ row. The routing of the clock buffers and bank gates added about 0.9 pJ: each SW net carried 65 to 96 fF, of which 4 to 11 fF lie inside each bank, CKB 102 fF, and CK, SM, RS, SMB and RSB 37 to 57 fF, most of it between neighbouring tracks and columns.
+     - Open after three recorded attempts (doc/attempts). One set of bank gates beside the buffers, spaced clock and gate tracks and joins under the gates' own columns brought the block to 1.14 to 1.22 pJ. With no wiring on the gates' nets but the banks' own, the block would still take 0.98 to 1.02 pJ, so the clock, sample and reset nets must shrink as well.
+     - ``energy`` and ``energy_supply`` rows, in signoff/pending with their figures.
+   * - L13
+     - serious
+     - At 1.14 V the extracted block takes 3.37 to 3.42 ns at SS, and 2.26 to 2.42 ns at 1.26 V. P1's and P3's overdrive falls with VDD at the fixed 0.45 V input common mode.
+     - Open. The block needs about 2.45 ns at 1.2 V, the budget's target, to hold 3 ns at 1.14 V, and the sizing for it costs energy (energy attempt 3).
+     - ``amp_time_supply`` row, in signoff/pending with its figure.
+   * - L14
+     - minor
+     - A joining column placed 0.1 µm from a column of its own net put two Via3 cuts into one 0.29 µm shape, which V3.a refuses.
+     - A joining column keeps clear of its own net's columns unless it lies on one.
+     - Layout tests of a join beside and on its net's column. DRC of the block in the sign-off run of 2026-12-21.
+   * - L15
+     - serious
+     - With SMP low while RST is high, X and Y float at about 0.9 V through the reset, and at tt_27 the output common mode rises by 88 mV (pre-layout) and 120 mV (extracted) and the gain moves by 2.7 % and -1.7 %.
+     - The design note's interface table makes SMP high through every RST pulse a rule for the converter's timing.
+     - ``python -m insetcells.blocks.residue_amp.interface`` at tt_27 on both netlists (design note, interface timing).

@@ -39,17 +39,17 @@ Sizing
      - 4
      - gm/ID of 8, scaled until the model meets 2.4 ns at ss_27; four fingers fewer than P1, so its pair is the narrower
    * - P2
-     - 2.54
+     - 2.55
      - 0.13
      - 2
      - strong inversion, so its drain overlap couples little of D into the output
    * - P1 header
-     - 1.91
+     - 1.925
      - 0.13
      - 1
      - 0.15 V across it at the peak current
    * - P3 header
-     - 4.17
+     - 4.18
      - 0.13
      - 2
      - half of P3
@@ -64,12 +64,38 @@ Sizing
      - 1
      - clear D and the load well within their phases
 
-The pairs' finger counts are multiples of four and every pair finger is a whole number of 20 nm, so the pair generator draws them and the quarter-width P3 of the fault is drawable too. The model carries the extracted wiring of the two pair cells that the layout places (drain to drain, drain to tail, gate to drain, the drain junctions as the kit simulates them), read by ``python -m insetcells.blocks.residue_amp.coupling`` from ``signoff extract`` of the cells, and 0.3 fF from D to Y and from D to OUT on each side. The extracted block has 0.32 fF and 0.11 fF there. A change of size that moves a pair to another cell is refused until that cell is extracted. The sizing converged in two passes with the cells ``diffpair_p_w1p56_l0p3_f4_d1`` and ``diffpair_p_w2p08_l0p3_f2_d1``.
+The pairs' finger counts are multiples of four and every pair finger is a whole number of 20 nm, so the pair generator draws them and the quarter-width P3 of the fault is drawable too. The model carries the extracted wiring of the two pair cells that the layout places (drain to drain, drain to tail, gate to drain, the drain junctions as the kit simulates them), read by ``python -m insetcells.blocks.residue_amp.coupling`` from ``signoff extract`` of the cells. A change of size that moves a pair to another cell is refused until that cell is extracted. The sizing settled on the cells ``diffpair_p_w1p56_l0p3_f4_d1`` and ``diffpair_p_w2p08_l0p3_f2_d1``.
+
+With ``--block`` the same command also extracts the drawn block and the bank cell and writes what the block adds around its cells into the table: D's coupling into Y and OUT (0.32 fF and 0.11 fF on each side), the routing on D (9.1 fF beyond P1's cell, the bank's sheet and that coupling), X, Y, OUT, T1 and T3, and all the wiring of the clock, sample, reset and bank gate nets. The model puts the routing on its nodes, the start delay counts the wiring of CK and CKB, and the clock energy counts every net that swings. The devices are still sized without the routing. Sized with it for the same 2.4 ns at ss_27, P1 grew to 16.8 µm and P3 to 9.6 µm, and with the buffers sized for their wiring too the extracted block took 1.33 to 1.46 pJ (doc/attempts, energy attempt 3), while the energy is the row that fails. The routing enters the figures that the sizing predicts for the extracted block: the code of each corner, the gain there, the amplification time at SS, the energy and the offset sigma. The sizing tests hold the gain at tt_27, the time at ss_27 and the energy at ff_85 to the benches on a fresh extraction at the predicted code, each within 20 %.
+
+.. list-table:: Sizing's predictions for the extracted block against the benches (``make sizing``; bench command lines on the extracted block of the sign-off run, 2026-12-21)
+   :header-rows: 1
+
+   * - figure
+     - corner and code
+     - predicted
+     - bench
+   * - gain
+     - tt_27, 94
+     - 4.000
+     - 3.891
+   * - amplification time (ns)
+     - ss_27, 97
+     - 2.66
+     - 2.67
+   * - energy (pJ)
+     - ff_85, 70
+     - 1.24
+     - 1.19
+
+The predicted codes lie 6 to 35 above those that calibration picks on the extracted block (94 against 83 at tt_27), so the model's D is a few percent heavier than the extracted one. At the same code the model reads the gain 3 % high, the time within 1 % and the energy 4 % high. Calibration starts its search from the prediction, and every corner brackets 4.0.
 
 Layout
 ------
 
-``make build`` draws ``residue_amp`` from the parameter set (``insetcells/blocks/residue_amp/layout.py``), with our own primitives only, as one flat cell. The halves mirror about the vertical axis. Metal3 columns rise from every device group to one channel of Metal4 tracks at a 0.44 µm pitch, and the logic row above the channel drops its columns into it. A net that both rows use has a track in each part of the channel, joined by one column where both parts are free, so no column of one row crosses a column of the other.
+``make build`` draws ``residue_amp`` from the parameter set (``insetcells/blocks/residue_amp/layout.py``), with our own primitives only, as one flat cell. The halves mirror about the vertical axis. Metal3 columns rise from every device group to one channel of Metal4 tracks at a 0.44 µm pitch, and the logic row above the channel drops its columns into it. A net that both rows use has a track in each part of the channel, joined by one column where both parts are free, so no column of one row crosses a column of the other. The joining column runs on under one of the net's own logic columns where that lies over the core's track, so the joins of neighbouring tracks do not run side by side.
+
+Every clock, sample, reset and bank gate net swings once a period on the supply's charge, so the layout keeps them short and apart (design review L12). The seven SW tracks and the CK, SM and RS tracks have an empty track between them, and CKB two on each side. In the logic row the NMOS of the three buffers face their PMOS across the group of the headers, and the NAND pull-downs face the pull-ups, the lowest bits nearest each other. Each gate row puts CKB beside its G column rather than beside its SW output, which swings the other way.
 
 .. image:: residue_amp.png
    :width: 100%
@@ -105,14 +131,14 @@ The picture was made by ``make picture``, which also writes ``residue_amp_device
      - ``capbank_b7_u1p24_f4_s0p5_c0_sh``, switch side facing the core, the P bank the mirror of the N bank
    * - channel
      - -73.6 to 73.6
-     - 22.6 to 44.1
-     - 50 Metal4 tracks; every port is a Metal4 pin on its track
+     - 22.6 to 57.8
+     - 81 Metal4 track places, 46 of them used; every port is a Metal4 pin on its track
    * - logic row
-     - -57.0 to 57.6
-     - 45.1 to 51.3
-     - clock buffers and the NMOS of the NAND gates in a p+ ring (-57.0 to -6.2), the two headers in their own VDD well (-4.2 to 4.2), the PMOS of the buffers and gates in a VDD well (6.2 to 57.6)
+     - -58.7 to 58.7
+     - 58.8 to 65.0
+     - NMOS of the CLKA, SMP and RST buffers in a p+ ring (-58.7 to -38.4), the two headers and the buffers' PMOS in one VDD well (-36.4 to -7.4), the NAND pull-downs in a p+ ring (-5.4 to 25.9) and the pull-ups in a VDD well (27.9 to 58.7)
 
-The block is 147.3 µm by 60.0 µm, 8833 µm² (signoff's ``area_um2``). The 2000 µm² stretch row is out of reach with two shielded banks, which take 2562 µm² between them, and the channel across the whole width takes another 3200 µm².
+The block is 147.3 µm by 73.6 µm, 10842 µm² (signoff's ``area_um2``). The 2000 µm² stretch row is out of reach with two shielded banks, which take 2562 µm² between them, and the spaced channel across the whole width takes another 5200 µm².
 
 D of each side runs alone on the lowest track, from P1's drain column past P2's gate and the D reset to the bank. The bank's sheet lies inside a TopMetal1 frame on VSS, so D leaves it through TopVia2 and a TopMetal2 strap over the frame and comes down to that track above the bank. X runs two tracks higher, from P3's drain columns, which pass up through P1's pair, to P2's source and well. Y and OUT lie seven and eight tracks above D. INP and INN share no track, because each spans the axis. INN's columns pass under INP's track, so INP's columns run on two tracks past their own to shield INN alike.
 
@@ -130,7 +156,7 @@ D of each side runs alone on the lowest track, from P1's drain column past P2's 
      - 4.98
      - 1.67
 
-The ``balance_residue_amp`` bench prints the first four with the balance rows, and C(D,X) is summed from the same netlist. The two halves agree within 0.0001 fF on D, 0.03 fF on X, 0.00003 fF on OUT and 0.065 fF on the inputs as the kit simulates them.
+The ``balance_residue_amp`` bench prints the first four with the balance rows, and C(D,X) is summed from the same netlist. The two halves agree within 0.002 fF on D, 0.031 fF on X, less than 0.00001 fF on OUT and 0.025 fF on the inputs as the kit simulates them (sign-off run of 2026-12-21).
 
 Well junctions
 ~~~~~~~~~~~~~~
@@ -187,7 +213,7 @@ We added the kit's diode from each of the four nets to VSS in a copy of the extr
 
 The junctions cost 13 ps at ss_27, and the X wells lower the output common mode by 33 mV. The gain at a fixed code rises by 2.6 %, which calibration takes up on the chip. Calibration with the junctions and the other corners were not run.
 
-Interface timingInterface timing
+Interface timing
 ----------------
 
 One amplification takes one 10 ns period. The benches drive the block's pins with 50 ps edges at the times below, counted from the falling CLKA. SMP falls 1.25 ns before CLKA rises, so D never resets while the sampling switch is closed.
@@ -209,6 +235,51 @@ One amplification takes one 10 ns period. The benches drive the block's pins wit
      - RST falls
    * - 9.7
      - the coarse DAC floats
+
+The converter's timing, and the DLL's tap table that makes it, must hold the rules below.
+
+.. list-table:: What the converter's edges must hold
+   :header-rows: 1
+
+   * - rule
+     - reason
+   * - SMP is high for the whole time that RST is high
+     - X is reset only through P2, the sampling switch and the output reset. With SMP low during RST, X and Y float at about 0.9 V and dump their charge onto OUT when SMP rises.
+   * - SMP falls no earlier than 3 ns after the CLKA fall
+     - the differential output settles by 2.73 to 2.81 ns at SS (``amp_time``), and the common mode within 1 mV by 2.11 ns at tt_27
+   * - SMP falls before CLKA rises
+     - CLKA high pulls D to VSS and turns P2 on, which would join X to the output while the fine SAR samples it
+   * - RST stays high for 3.5 ns
+     - the output reset is sized to clear the 200 fF load to 0.1 mV in that time at ss_85
+
+``python -m insetcells.blocks.residue_amp.interface`` runs four periods at zero input and four at ±12.5 mV at the calibrated code, once with the benches' edges and once with SMP held low through every RST pulse, and prints the output common mode at the SMP fall, its step as the switch opens and its settling time. Runs at tt_27 on the pre-layout netlist and on the extracted block of the sign-off run (2026-12-21):
+
+.. list-table:: Output common mode at tt_27
+   :header-rows: 1
+
+   * - figure
+     - pre-layout, code 55
+     - extracted, code 83
+   * - common mode at the SMP fall (mV)
+     - 256.6
+     - 248.4
+   * - step as SMP falls (mV)
+     - -24.3
+     - -31.6
+   * - common mode where the fine SAR holds it, 4.5 ns (mV)
+     - 232.2
+     - 216.8
+   * - CLKA fall to the common mode within 1 mV of its value at the SMP fall (ns)
+     - 1.68
+     - 2.11
+   * - common mode with SMP low during RST (mV)
+     - 344.0, 87.5 higher
+     - 368.3, 120.0 higher
+   * - gain with SMP low during RST
+     - 4.115 against 4.008
+     - 3.942 against 4.012
+
+The step as SMP falls is the charge of the sampling switches' channels and overlap, and it lowers both outputs alike. The calibrated gain includes the small differential part of it. With SMP low during RST the common mode rises by 88 to 120 mV and the gain moves by 2.7 % and -1.7 %, so the rule is not a matter of the common mode only.
 
 Benches
 -------
@@ -245,7 +316,7 @@ The first bench of a corner keeps its calibration for the others, and the 40 mis
 Results
 -------
 
-Every binding row with a bench is met on the extracted netlist but the energy, which the layout's wiring puts 40 to 60 % over its row (design review L12). The extracted figures come from ``signoff run signoff/residue_amp.toml -j 4`` of 2026-12-21 on the layout described above. The pre-layout figures come from the same benches run by signoff on the pre-layout netlist of the same sizes (the schematic with the stand-in MIM on each D) the same day, through a configuration outside the repository that pointed at that netlist. signoff runs the offset's 40 fixed seeds at tt_0 and the systematic offset, without mismatch, at every corner. The amplification time binds at SS only.
+Every binding row with a bench is met on the extracted netlist but the energy, which the wiring of the clock buffers and bank gates puts 14 to 22 % over its row (design review L12). The extracted figures come from ``signoff run signoff/residue_amp.toml -j 6`` of 2026-12-21 on the layout described above, which took 11 min 18 s on eight cores. The pre-layout figures come from the same benches run by signoff on the pre-layout netlist of the same sizes (the drawn devices with the stand-in MIM on each D) the same day, through a copy of the configuration that pointed at that netlist (``--only spec -j 6``). The amplification time binds at SS only.
 
 .. list-table:: Rows on the extracted netlist, pre-layout figures in parentheses
    :header-rows: 1
@@ -261,65 +332,65 @@ Every binding row with a bench is met on the extracted netlist but the energy, w
      - ss_27
      - ss_85
    * - gain_error (at most 0.75 %)
-     - 0.50 (0.05)
-     - 0.31 (0.26)
-     - 0.44 (0.06)
-     - 0.24 (0.09)
-     - 0.51 (0.05)
-     - 0.14 (0.03)
-     - 0.57 (0.02)
-     - 0.18 (0.23)
-     - 0.10 (0.23)
+     - 0.16 (0.07)
+     - 0.19 (0.20)
+     - 0.25 (0.08)
+     - 0.13 (0.07)
+     - 0.05 (0.35)
+     - 0.13 (0.23)
+     - 0.07 (0.14)
+     - 0.01 (0.05)
+     - 0.37 (0.21)
    * - calibrated code
-     - 100 (66)
-     - 86 (56)
-     - 55 (34)
-     - 87 (47)
-     - 76 (36)
-     - 43 (12)
-     - 99 (73)
-     - 84 (63)
-     - 55 (40)
+     - 99 (64)
+     - 83 (55)
+     - 52 (32)
+     - 83 (45)
+     - 70 (36)
+     - 35 (11)
+     - 100 (72)
+     - 84 (62)
+     - 51 (39)
    * - linearity (at most 1.5 mV)
-     - 0.055 (0.009)
-     - 0.056 (0.007)
-     - 0.034 (0.004)
-     - 0.051 (0.002)
-     - 0.041 (0.002)
-     - 0.023 (0.008)
-     - 0.017 (0.016)
-     - 0.018 (0.013)
-     - 0.036 (0.007)
-   * - offset, sigma of 40 (at most 3 mV)
-     - 1.76 (2.06)
+     - 0.018 (0.006)
+     - 0.038 (0.006)
+     - 0.043 (0.003)
+     - 0.075 (0.001)
+     - 0.055 (0.003)
+     - 0.028 (0.010)
+     - 0.069 (0.015)
+     - 0.048 (0.013)
+     - 0.012 (0.009)
+   * - offset, offset_ff, offset_ss: sigma of 40 (at most 3 mV)
+     - 1.53 (2.06)
      -
      -
      -
      -
+     - 1.86 (2.85)
      -
      -
-     -
-     -
+     - 1.56 (2.11)
    * - offset_systematic (-0.5 to 0.5 mV)
-     - -0.172 (-0.001)
-     - -0.180 (0.000)
-     - -0.195 (0.000)
-     - -0.185 (0.000)
-     - -0.184 (0.000)
-     - -0.201 (0.000)
-     - -0.151 (-0.004)
-     - -0.158 (-0.002)
-     - -0.186 (0.000)
+     - -0.162 (-0.001)
+     - -0.172 (0.000)
+     - -0.189 (0.000)
+     - -0.182 (-0.000)
+     - -0.185 (-0.000)
+     - -0.199 (-0.000)
+     - -0.129 (-0.004)
+     - -0.141 (-0.002)
+     - -0.171 (-0.002)
    * - cm_shift (at most 20 mV)
-     - 2.51 (4.88)
-     - 3.27 (5.51)
-     - 4.93 (6.88)
-     - 3.44 (6.18)
-     - 3.73 (6.77)
-     - 5.26 (7.95)
-     - 1.76 (3.60)
-     - 2.49 (4.35)
-     - 4.14 (5.93)
+     - 3.91 (4.98)
+     - 4.58 (5.59)
+     - 5.95 (6.98)
+     - 4.99 (6.29)
+     - 5.38 (6.79)
+     - 6.83 (8.03)
+     - 2.91 (3.67)
+     - 3.66 (4.41)
+     - 5.19 (6.01)
    * - amp_time (at most 3 ns)
      -
      -
@@ -327,27 +398,149 @@ Every binding row with a bench is met on the extracted netlist but the energy, w
      -
      -
      -
-     - 2.918 (2.079)
-     - 2.938 (2.122)
-     - 2.970 (2.267)
+     - 2.729 (2.080)
+     - 2.768 (2.120)
+     - 2.813 (2.280)
    * - energy (at most 1 pJ)
-     - 1.42 (0.66)
-     - 1.58 (0.67)
-     - 1.53 (0.71)
-     - 1.56 (0.67)
-     - 1.42 (0.67)
-     - 1.62 (0.70)
-     - 1.43 (0.66)
-     - 1.53 (0.69)
-     - 1.53 (0.71)
+     - 1.16 (0.66)
+     - 1.22 (0.69)
+     - 1.19 (0.70)
+     - 1.22 (0.67)
+     - 1.18 (0.67)
+     - 1.17 (0.71)
+     - 1.14 (0.66)
+     - 1.20 (0.68)
+     - 1.21 (0.72)
 
-- The layout adds 0.70 to 0.84 ns at SS, and the extracted block meets the 3 ns row by 30 ps at ss_85. The sizing's model carries the pair cells' wiring and read 2.46 ns at ss_27. The wiring that the block adds around the cells is not in it: D carries 4.98 fF to T1 against the cell's 3.76 fF, and 1.67 fF to X.
-- Calibration picks codes 15 to 40 higher after extraction (43 to 100), close to the sizing's prediction for the extracted bank (52 to 97). The gain errors are larger than before layout, and largest at the highest codes, where one slice is the largest share of what D carries.
-- The systematic offset of -0.15 to -0.20 mV comes from the layout. The balance rows hold D, X, OUT and the inputs within 0.07 fF, and its cause is not traced yet.
-- The energy misses by 0.42 to 0.62 pJ. The SW nets carry 65 to 96 fF each, CKB 102 fF and the other clock nets 37 to 57 fF, against 4 to 11 fF per bit inside a bank (capacitors summed from the extracted netlists of the block and of the bank cell). The bank gates and the clock buffers have to move close to their loads (design review L12).
-- The offset sigma read 1.76 mV on the extracted netlist against 2.06 mV before layout, with the same 40 seeds.
+.. list-table:: Least margin of each row on the extracted netlist
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - corner
+     - margin
+   * - gain_error
+     - 0.75 %
+     - 0.37 %
+     - ss_85
+     - 0.38 %
+   * - linearity
+     - 1.5 mV
+     - 0.075 mV
+     - ff_0
+     - 1.43 mV
+   * - offset, 40 seeds
+     - 3 mV
+     - 1.53 mV
+     - tt_0
+     - 1.47 mV
+   * - offset_ff, 40 seeds (own row)
+     - 3 mV
+     - 1.86 mV
+     - ff_85
+     - 1.14 mV
+   * - offset_ss, 40 seeds (own row)
+     - 3 mV
+     - 1.56 mV
+     - ss_85
+     - 1.44 mV
+   * - offset_systematic
+     - ±0.5 mV
+     - -0.199 mV
+     - ff_85
+     - 0.30 mV
+   * - cm_shift
+     - 20 mV
+     - 6.83 mV
+     - ff_85
+     - 13.2 mV
+   * - amp_time
+     - 3 ns
+     - 2.813 ns
+     - ss_85
+     - 0.19 ns
+   * - energy
+     - 1 pJ
+     - 1.225 pJ
+     - tt_27
+     - missed by 0.225 pJ
+
+- Against the budget's design targets, the gain error (0.37 % at ss_85 against 0.3 %), the amplification time (2.81 ns against 2.4 ns) and the energy miss, and the deviation from the line, the offsets and the common-mode shift meet theirs.
+- The layout adds 0.53 to 0.65 ns at SS. Copies of the extracted netlist at ss_85 put 0.21 ns of it on the wiring of CK, CKB and CLKA, 0.18 ns on D's coupling into Y and OUT (0.32 fF and 0.11 fF a side), 0.11 ns on the tails' wiring and 0.05 ns on X's (design review L1).
+- Calibration picks codes 12 to 38 higher after extraction. The sizing's prediction for the extracted block lies 6 to 35 above them.
+- The systematic offset of -0.13 to -0.20 mV comes from the layout. The balance rows hold D, X, OUT and the inputs within 0.031 fF, and its cause is not traced yet.
+- The energy misses by 0.14 to 0.22 pJ, where the pre-layout netlist takes 0.66 to 0.72 pJ. The three layouts tried are in doc/attempts (energy attempts 1 to 3).
+
+Mismatch at the worst corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff runs the locked offset row's 40 seeds at tt_0. Our own rows ``offset_ff`` and ``offset_ss`` run the same 40 seeds at ff_85 and ss_85, the corners with the largest sigma in a 40-seed run at every FF and SS corner of the morning's layout (1.63 to 2.15 mV, ``signoff sim signoff/residue_amp.toml offset --corner ff_0,ff_27,ff_85,ss_0,ss_27,ss_85 --samples 40``, 6 min on eight cores). A 40-seed sigma can read up to 18 % low or high, so one run of 200 seeds at ff_85 on the extracted block backs the worst corner (``signoff sim signoff/residue_amp.toml offset --corner ff_85 --samples 200 -j 2``, 14 min 29 s): sigma 2.20 mV and mean 0.005 mV, where the 40 seeds of sign-off read 1.86 mV. The budget's 2.2 mV holds there with no margin left. The sizing's model predicts 1.77 mV at ff_85 at its code for the extracted block, of which P1 gives 1.19, P2 1.06 and P3 0.77 mV, so the model reads the worst corner about 20 % low.
+
+Supply at 1.14 and 1.26 V
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block is tuned for 1.2 V. Our own rows hold the gain error after calibration, the common-mode shift and the energy at the TT corners and the amplification time at SS, at 1.14 V and 1.26 V, calibrated again at each level.
+
+.. list-table:: Supply rows on the extracted netlist, pre-layout figures in parentheses
+   :header-rows: 1
+
+   * - row (limit)
+     - corner
+     - 1.14 V
+     - 1.26 V
+   * - gain_error_supply (at most 0.75 %)
+     - tt_0
+     - 0.02 (0.12)
+     - 0.15 (0.24)
+   * - gain_error_supply
+     - tt_27
+     - 0.30 (0.11)
+     - 0.09 (0.06)
+   * - gain_error_supply
+     - tt_85
+     - 0.00 (0.06)
+     - 0.15 (0.29)
+   * - cm_shift_supply (at most 20 mV)
+     - tt_0
+     - 2.06 (2.92)
+     - 5.82 (6.77)
+   * - cm_shift_supply
+     - tt_27
+     - 2.56 (3.66)
+     - 6.41 (7.28)
+   * - cm_shift_supply
+     - tt_85
+     - 3.89 (5.30)
+     - 7.85 (8.53)
+   * - amp_time_supply (at most 3 ns)
+     - ss_0
+     - 3.403 (2.674)
+     - 2.258 (1.709)
+   * - amp_time_supply
+     - ss_27
+     - 3.423 (2.665)
+     - 2.299 (1.794)
+   * - amp_time_supply
+     - ss_85
+     - 3.370 (2.683)
+     - 2.425 (1.995)
+   * - energy_supply (at most 1 pJ)
+     - tt_0
+     - 1.066 (0.587)
+     - 1.327 (0.762)
+   * - energy_supply
+     - tt_27
+     - 1.120 (0.590)
+     - 1.158 (0.769)
+   * - energy_supply
+     - tt_85
+     - 1.022 (0.623)
+     - 1.192 (0.807)
+
+The gain and the common mode hold. The amplification time misses at 1.14 V, because P1's and P3's overdrive falls with VDD while the input common mode stays at 0.45 V, and the block needs about 2.45 ns at 1.2 V, the budget's target, to keep 3 ns there (design review L13). The energy misses at both levels, as at 1.2 V.
 
 Fault of P3
 -----------
 
-The planted fault narrows P3 to a quarter of its width in the parameter set, so the schematic and the layout both carry P3 in fingers of 0.52 µm. On the extracted block at nine corners the gain falls to 1.96 to 2.24 at code 0, so calibration ends at code 0 with an error of 44 to 51 %, and the entry held to gain_error catches the fault. At code 0 the common-mode shift is 7.3 to 10.5 mV, under the 20 mV row, so the entry held to cm_shift does not. P3 alone feeds X, and its current and the charging time of D follow the same input common mode, so a narrower P3 scales the output common mode without removing its correction (design review R4). The missed entry stays in signoff/pending with this analysis, and neither P3 nor the bench was weakened to catch it. The planted short from D+ to D- (``dplus_dminus_short``) fails LVS.
+The planted fault narrows P3 to a quarter of its width in the parameter set, so the schematic and the layout both carry P3 in fingers of 0.52 µm. On the extracted block at nine corners (sign-off run of 2026-12-21) the gain falls to 1.95 to 2.23 at code 0, so calibration ends at code 0 with an error of 44 to 51 %, and the entry held to gain_error catches the fault. At code 0 the common-mode shift is 6.8 to 10.2 mV, under the 20 mV row, so the entry held to cm_shift does not. P3 alone feeds X, and its current and the charging time of D follow the same input common mode, so a narrower P3 scales the output common mode without removing its correction (design review R4). The missed entry stays in signoff/pending with this analysis, and neither P3 nor the bench was weakened to catch it. The planted short from D+ to D- (``dplus_dminus_short``) fails LVS.

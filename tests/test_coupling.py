@@ -139,17 +139,59 @@ def test_cell_that_signoff_does_not_list_fails(tmp_path):
 
 
 # THE BLOCK'S FIGURES
-def test_block_takes_the_larger_side():
-    found = coupling.read_block(BLOCK)
+BANK = CASES / "coupling_bank.spice"
+
+
+def read_block(hand, path=BLOCK, bank=BANK):
+    return coupling.read_block(path, {"p1": hand, "p3": hand}, bank, "capbank_test")
+
+
+def test_block_takes_the_larger_side(hand):
+    found = read_block(hand)
     assert found["d_y"]["ff"] == pytest.approx(0.4)        # N larger: 0.4 against 0.2 + 0.05
     assert found["d_out"]["ff"] == pytest.approx(0.3)      # P larger: 0.3 against 0.1
     assert found["d_y"]["from"] == "signoff extract signoff/residue_amp.toml residue_amp"
 
 
-def test_block_without_a_net_fails(tmp_path):
+def test_block_routing_by_hand(hand):
+    found = {figure: entry["ff"] for figure, entry in read_block(hand).items()}
+
+    # DP 41.45 fF against DN 39.4, less P1's drain wiring (4.75), the sheet (27.9) and D's
+    # coupling into Y and OUT (0.7)
+    assert found["d_wiring"] == pytest.approx(41.45 - 4.75 - 27.9 - 0.7)
+    assert found["x_wiring"] == pytest.approx(6.0 - 4.75)
+    assert found["y_wiring"] == pytest.approx(1.3 - 0.4)
+    assert found["out_wiring"] == pytest.approx(0.0)
+
+    # The tail less the cell's wiring on S or VDD, counted once: 4.1 + 4.25 - 0.6
+    assert found["t1_wiring"] == pytest.approx(10.0 - 7.75)
+    assert found["t3_wiring"] == pytest.approx(20.0 - 7.75)
+    assert (found["ck_wiring"], found["ckb_wiring"]) == (pytest.approx(32.0), pytest.approx(62.0))
+    assert [found[f"sw{bit}_wiring"] for bit in range(7)] == pytest.approx([50.0 + bit for bit in range(7)])
+
+
+def test_block_routing_takes_the_larger_side_in_both_orders(tmp_path, hand):
+    text = BLOCK.read_text().replace("C8 XP VSS 6f", "C8 XP VSS 5f").replace("C9 XN VSS 5f", "C9 XN VSS 6f")
+    found = read_block(hand, write(tmp_path, text, "block.spice"))
+    assert found["x_wiring"]["ff"] == pytest.approx(6.0 - 4.75)
+
+
+def test_block_without_a_net_fails(tmp_path, hand):
     text = BLOCK.read_text().replace("YN", "YX")
     with pytest.raises(coupling.CouplingError, match="net YN is not in"):
-        coupling.read_block(write(tmp_path, text, "block.spice"))
+        read_block(hand, write(tmp_path, text, "block.spice"))
+
+
+def test_block_without_a_clock_net_fails(tmp_path, hand):
+    text = BLOCK.read_text().replace("RSB", "RSX")
+    with pytest.raises(coupling.CouplingError, match="net RSB is not in"):
+        read_block(hand, write(tmp_path, text, "block.spice"))
+
+
+def test_bank_without_its_sheet_fails(tmp_path, hand):
+    text = BANK.read_text().replace("TOP", "TIP")
+    with pytest.raises(coupling.CouplingError, match="net TOP is not in"):
+        read_block(hand, bank=write(tmp_path, text, "bank.spice"))
 
 
 def test_capacitors_on_the_block_nets(hand):
@@ -182,9 +224,16 @@ def test_committed_table_is_for_the_placed_cells():
         assert placed[pair].name in listed
 
 
-def test_committed_table_starts_from_the_allowance():
+def test_committed_table_reads_the_extracted_block():
     block = committed()["block"]
-    assert block == {"d_y": {"ff": 0.3, "from": "allowance"}, "d_out": {"ff": 0.3, "from": "allowance"}}
+    assert set(block) == set(coupling.ALLOWANCE)
+    assert {entry["from"] for entry in block.values()} == {"signoff extract signoff/residue_amp.toml residue_amp"}
+
+
+def test_allowance_carries_no_routing():
+    block = coupling.allowance()
+    assert block["d_y"]["ff"] == block["d_out"]["ff"] == 0.3
+    assert all(entry["ff"] == 0.0 for figure, entry in block.items() if figure.endswith("_wiring"))
 
 
 def changed(edit):
@@ -204,6 +253,8 @@ def changed(edit):
     (lambda t: t["p3"].update(schematic_junction_ff=0.0), "schematic_junction_ff"),
     (lambda t: t["block"]["d_y"].pop("from"), "block.d_y"),
     (lambda t: t["block"].pop("d_out"), "block must hold"),
+    (lambda t: t["block"].pop("ckb_wiring"), "block must hold"),
+    (lambda t: t["block"]["sw3_wiring"].update(ff=-1.0), "block.sw3_wiring"),
 ])
 def test_incomplete_table_is_refused(edit, says):
     with pytest.raises(coupling.CouplingError, match=says):
@@ -314,7 +365,8 @@ def test_time_added_by_the_layout_agrees_with_ngspice(tmp_path, tables):
 
     corner = model.CORNER["ss_27"]
     predicted = {}
-    for name, layout in (("plain", model.Layout()), ("coupled", coupling.layout(table))):
+    # The netlist carries the pair cells and D's coupling, and not the block's routing
+    for name, layout in (("plain", model.Layout()), ("coupled", replace(coupling.layout(table), routing={}))):
         design = sizing.Design(tables, sizes_of(PARAMETERS), capbank.CapBank(**PARAMETERS["bank"]), layout=layout)
         cd = design.codes(corner, False)[code]
         predicted[name] = sizing.amplification_time(design.core(corner), cd) * 1e9

@@ -179,3 +179,22 @@ def test_tracks_of_a_shared_row_that_meet_are_refused(drawn):
     columns = [("DP", -1.0, -1.0, 1.0), ("DP", 0.2, -1.0, 1.0), ("DN", 0.5, -1.0, 1.0), ("DN", 2.0, -1.0, 1.0)]
     with pytest.raises(ValueError, match="overlap on their shared row"):
         layout.draw_channel(canvas, columns, heights)
+
+
+def own_net_jumper(taken):
+    heights = {"SW0": [1.0, 3.0]}
+    terminals = [layout.Terminal("SW0", -2.0, -1.0, 0.0, True), layout.Terminal("SW0", 2.0, -1.0, 0.0, True),
+                 layout.Terminal("SW0", 0.0, 4.0, 5.0, False)]
+    (net, x, low, high), = layout.jumpers(terminals, heights, taken)
+    return x
+
+
+def test_jumper_runs_on_under_the_logic_column_of_its_net():
+    assert own_net_jumper([("SW0", 0.0, 3.0 - layout.END, 5.0)]) == 0.0
+
+
+def test_jumper_keeps_clear_of_a_column_of_its_net_beside_it():
+    # 0.3 um from its own net's column the two Via3 cuts would sit closer than V3.b allows
+    x = own_net_jumper([("SW0", 0.3, 3.0 - layout.END, 5.0)])
+    assert x == pytest.approx(-0.15)
+    assert abs(x - 0.3) >= SPACED - 1e-6

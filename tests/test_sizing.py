@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from insetcells import tech
-from insetcells.blocks.residue_amp import bench, gmid, model, schematic, sizing
+from insetcells.blocks.residue_amp import bench, coupling, gmid, layout, model, schematic, sizing
 from insetcells.primitives import capbank
 
 PARAMETERS = json.loads(schematic.PARAMETERS.read_text())
@@ -248,6 +248,39 @@ def test_predicted_energy_at_ff_85_agrees_with_the_bench(tmp_path_factory):
                         corner="ff_85")
     measured = bench.energy(setup, PARAMETERS["predicted_code"]["ff_85"])
     assert PREDICTIONS["ff_85"]["energy_pj"] == pytest.approx(measured["e_amp_pj"], rel=0.20)
+
+
+# PREDICTIONS AGAINST THE BENCH ON THE EXTRACTED BLOCK, at the code predicted for it
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    # signoff extract reads the block's GDS from the build folder, so it is drawn there first
+    layout.write(bench.ROOT / "build", PARAMETERS)
+    folder = tmp_path_factory.mktemp("extracted")
+    return coupling.extract(coupling.BLOCK_CONFIG, [schematic.NAME], folder)[schematic.NAME]
+
+
+def extracted_setup(netlist, tmp_path_factory, corner):
+    return bench.Setup(netlist=netlist, folder=tmp_path_factory.mktemp(corner), corner=corner)
+
+
+def test_predicted_gain_of_the_extracted_block_agrees_with_the_bench(extracted, tmp_path_factory):
+    code = PARAMETERS["predicted_code_extracted"]["tt_27"]
+    outputs = bench.simulate(extracted_setup(extracted, tmp_path_factory, "tt_27"),
+                             [(code, 12.5, 0.45), (code, -12.5, 0.45)], "prediction")
+    measured = (outputs[0][0] - outputs[1][0]) / 25.0
+    assert PREDICTIONS["tt_27"]["gain_extracted"] == pytest.approx(measured, rel=0.20)
+
+
+def test_predicted_time_of_the_extracted_block_at_ss_27_agrees_with_the_bench(extracted, tmp_path_factory):
+    measured = bench.timing(extracted_setup(extracted, tmp_path_factory, "ss_27"),
+                            PARAMETERS["predicted_code_extracted"]["ss_27"])
+    assert PREDICTIONS["ss_27"]["t_amp_extracted_ns"] == pytest.approx(measured["t_amp_ns"], rel=0.20)
+
+
+def test_predicted_energy_of_the_extracted_block_at_ff_85_agrees_with_the_bench(extracted, tmp_path_factory):
+    measured = bench.energy(extracted_setup(extracted, tmp_path_factory, "ff_85"),
+                            PARAMETERS["predicted_code_extracted"]["ff_85"])
+    assert PREDICTIONS["ff_85"]["energy_extracted_pj"] == pytest.approx(measured["e_amp_pj"], rel=0.20)
 
 
 @pytest.mark.xfail(strict=True, reason="the shift is the small residue of the input common mode acting on I1, "

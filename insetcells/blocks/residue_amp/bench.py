@@ -389,15 +389,15 @@ def supply_energies(text, windows, vdd):
     return [-vdd * values[f"q_{index}"] * 1e12 for index in range(len(windows))]
 
 
-def read_waveform(path):
-    """(ns, differential mV) pairs from a wrdata file of v(outp) and v(outn)."""
+def read_outputs(path):
+    """(ns, OUTP mV, OUTN mV) rows from a wrdata file of v(outp) and v(outn)."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise BenchError(f"no waveform at {path}")
     lines = path.read_text().rstrip().splitlines()
     if not lines or [word.lower() for word in lines[0].split()] != ["time", "v(outp)", "v(outn)"]:
         raise BenchError(f"{path}: the first line is not the header time v(outp) v(outn)")
-    samples = []
+    rows = []
     for number, line in enumerate(lines[1:], start=2):
         try:
             time, positive, negative = (float(word) for word in line.split())
@@ -405,12 +405,17 @@ def read_waveform(path):
             raise BenchError(f"{path} line {number}: cannot read {line.strip()!r}") from None
         if not all(math.isfinite(value) for value in (time, positive, negative)):
             raise BenchError(f"{path} line {number}: a value is not finite")
-        if samples and time * 1e9 <= samples[-1][0]:
+        if rows and time * 1e9 <= rows[-1][0]:
             raise BenchError(f"{path} line {number}: time does not increase")
-        samples.append((time * 1e9, 1000 * (positive - negative)))
-    if len(samples) < 2:
+        rows.append((time * 1e9, 1000 * positive, 1000 * negative))
+    if len(rows) < 2:
         raise BenchError(f"{path} holds fewer than two samples")
-    return samples
+    return rows
+
+
+def read_waveform(path):
+    """(ns, differential mV) pairs from a wrdata file of v(outp) and v(outn)."""
+    return [(time, positive - negative) for time, positive, negative in read_outputs(path)]
 
 
 # RUNS
@@ -787,6 +792,17 @@ def _print(figures):
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
 
 
+def code_for(setup, code=None, what="bench"):
+    """`code`, or without one the calibrated code, whose gain is printed."""
+    if code is not None:
+        return code
+    result = calibrated(setup)
+    if not result.bracketed:
+        print(f"note: no code brackets gain {calibrate.TARGET}, the {what} runs at end code {result.code}")
+    print(f"cal_gain = {result.gain:.4f}")
+    return result.code
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Residue amplifier benches on ngspice. The gain "
                                                                "bench is the gain calibration.")
@@ -808,14 +824,7 @@ def main(argv=None):
         if args.bench == "gain":
             print(calibrate.report(calibrated(setup)))
             return 0
-        if args.code is None:
-            result = calibrated(setup)
-            code = result.code
-            if not result.bracketed:
-                print(f"note: no code brackets gain {calibrate.TARGET}, the bench runs at end code {code}")
-            print(f"cal_gain = {result.gain:.4f}")
-        else:
-            code = args.code
+        code = code_for(setup, args.code)
         run = {"linearity": linearity, "cm": cm, "timing": timing, "energy": energy}[args.bench]
         figures = run(setup, code)
     except (BenchError, calibrate.CalibrationError, ValueError, OSError) as error:

@@ -24,8 +24,17 @@ GROUND = "ground"
 SUBSTRATE = ("untied_substrate", "0")       # Magic's substrate node and the SPICE ground
 
 # D couples this much into its own side's Y and OUT until the block is extracted, fF
-ALLOWANCE = {"d_y": 0.3, "d_out": 0.3}
+COUPLED = {"d_y": 0.3, "d_out": 0.3}
 BLOCK_NETS = {"d_y": "Y", "d_out": "OUT"}
+
+# Wiring of the block's routing beyond what its pair and bank cells carry, on the nets of one
+# side (the larger side) and on the clock, sample and reset nets, and all the wiring of the bank
+# gates' nets. None of it is known before the block is extracted.
+SIDED = {"d_wiring": "D", "x_wiring": "X", "out_wiring": "OUT", "y_wiring": "Y"}
+SHARED_NETS = {"t1_wiring": "T1", "t3_wiring": "T3", "ck_wiring": "CK", "ckb_wiring": "CKB", "sm_wiring": "SM",
+               "smb_wiring": "SMB", "rs_wiring": "RS", "rsb_wiring": "RSB"}
+SWITCHED = {f"sw{bit}_wiring": f"SW{bit}" for bit in range(schematic.BITS)}
+ALLOWANCE = COUPLED | {figure: 0.0 for figure in [*SIDED, *SHARED_NETS, *SWITCHED]}
 
 # The block's nets on the ports of each pair cell, whose side A is the P side
 NETS = {"p1": {"DA": "DP", "DB": "DN", "GA": "INP", "GB": "INN", "S": "T1", "VDD": "T1", GROUND: "VSS"},
@@ -177,14 +186,47 @@ def read_cell(path, cell, folder=None):
             "schematic_junction_ff": round(own, 4)}
 
 
-def read_block(path):
-    """D to Y and D to OUT of the extracted block, the larger of the two sides."""
+def total(netlist, net):
+    """fF of every extracted capacitor on `net`, whatever its other end."""
+    wanted = net.lower()
+    if wanted not in netlist.nets:
+        raise CouplingError(f"net {net} is not in {netlist.path}")
+    return sum(capacitor.farads for capacitor in netlist.capacitors if wanted in capacitor.nodes
+               and capacitor.nodes[0] != capacitor.nodes[1]) / FEMTO
+
+
+def cell_total(entry, *ports):
+    """fF of a pair cell's wiring on any of `ports`, which the block joins, from its row of the table."""
+    return sum(value for name, value in entry["capacitors_ff"].items() if set(ports) & set(name.split()))
+
+
+def read_block(path, table, bank_path, bank_name):
+    """What the extracted block adds to the model: D's coupling into Y and OUT, and the routing
+    beyond the pair and bank cells on each net that the sizing counts, the larger side of each."""
     name = schematic.NAME
     netlist = read_netlist(path, name)
+    bank = read_netlist(bank_path, bank_name)
+    source = f"signoff extract {BLOCK_CONFIG} {name}"
     found = {}
     for figure, other in BLOCK_NETS.items():
         value = max(between(netlist, f"D{side}", f"{other}{side}") for side in "PN")
-        found[figure] = {"ff": round(value, 4), "from": f"signoff extract {BLOCK_CONFIG} {name}"}
+        found[figure] = {"ff": round(value, 4), "from": source}
+
+    # D less P1's drain wiring and the bank's sheet, X less P3's drain wiring, and D's coupling
+    # into Y and OUT, which the model carries apart
+    inside = {"D": cell_total(table["p1"], "DA") + total(bank, "TOP") + found["d_y"]["ff"] + found["d_out"]["ff"],
+              "X": cell_total(table["p3"], "DA"), "OUT": found["d_out"]["ff"], "Y": found["d_y"]["ff"]}
+    for figure, net in SIDED.items():
+        value = max(total(netlist, f"{net}{side}") for side in "PN") - inside[net]
+        found[figure] = {"ff": round(max(value, 0.0), 4), "from": source}
+    tails = {"T1": cell_total(table["p1"], "S", "VDD"), "T3": cell_total(table["p3"], "S", "VDD")}
+    for figure, net in SHARED_NETS.items():
+        value = total(netlist, net) - tails.get(net, 0.0)
+        found[figure] = {"ff": round(max(value, 0.0), 4), "from": source}
+
+    # The bank gates' nets are wired inside the banks too, and all of it swings with the gate
+    for figure, net in SWITCHED.items():
+        found[figure] = {"ff": round(total(netlist, net), 4), "from": source}
     return found
 
 
@@ -289,8 +331,11 @@ def block_capacitors(table):
 
 
 def layout(table):
+    block = table["block"]
+    nets = SIDED | SHARED_NETS | SWITCHED
     return model.Layout(p1=wiring(table["p1"]), p3=wiring(table["p3"]),
-                        d_y=table["block"]["d_y"]["ff"] * FEMTO, d_out=table["block"]["d_out"]["ff"] * FEMTO)
+                        d_y=block["d_y"]["ff"] * FEMTO, d_out=block["d_out"]["ff"] * FEMTO,
+                        routing={net: block[figure]["ff"] * FEMTO for figure, net in nets.items()})
 
 
 def require(table, sizes):
@@ -315,7 +360,7 @@ def main(argv=None):
     parser.add_argument("--p1", help="P1's pair cell, in place of the parameter set's")
     parser.add_argument("--p3", help="P3's pair cell, in place of the parameter set's")
     parser.add_argument("--block", action="store_true",
-                        help=f"read D to Y and D to OUT from the block's extraction ({BLOCK_CONFIG}) "
+                        help=f"read D's coupling and the routing from the block's extraction ({BLOCK_CONFIG}) "
                              f"instead of the allowance")
     parser.add_argument("--table", type=pathlib.Path, default=TABLE)
     arguments = parser.parse_args(argv)
@@ -331,7 +376,10 @@ def main(argv=None):
         paths = extract(arguments.config, names)
         table = {pair: read_cell(paths[cell.name], cell) for pair, cell in chosen.items()}
         if arguments.block:
-            table["block"] = read_block(extract(BLOCK_CONFIG, [schematic.NAME])[schematic.NAME])
+            bank = schematic.bank(schematic.load(arguments.parameters)).name
+            banks = extract(arguments.config, [bank])
+            table["block"] = read_block(extract(BLOCK_CONFIG, [schematic.NAME])[schematic.NAME], table,
+                                        banks[bank], bank)
         else:
             table["block"] = allowance()
     except (CouplingError, ValueError, OSError) as error:

@@ -30,12 +30,15 @@ TIE_RISE = 0.6                                  # the bank's VSS tie above its r
 # because each 0.3 fF from D to Y or OUT costs about 0.1 ns at SS. INP and INN lie between empty
 # tracks, so each has the other and a gap for neighbours. A net that both rows use has a
 # track in the core's part and one in the logic's part, joined by a column where both parts are
-# free, so no column of one row crosses a column of the other.
-SHARED = ["VSS", "SW0", "SW1", "SW2", "SW3", "SW4", "SW5", "SW6", "T1", "T3", "CK", "SM", "RS"]
-CHANNEL = ([("DP", "DN"), (), ("XP", "XN"), (), ("INP",), ("INN",), (), ("YP", "YN"), ("OUTP", "OUTN")]
-           + [(net,) for net in SHARED] + [()] + [(net,) for net in reversed(SHARED)]
-           + [("VDD",), ("CKB",), ("SMB",), ("RSB",), ("CLKA",), ("SMP",), ("RST",)]
-           + [(f"G{bit}",) for bit in range(schematic.BITS)])
+# free, so no column of one row crosses a column of the other. Every clock and switched net
+# swings once a period on the supply's charge, so those that run far have an empty track on
+# each side.
+SWITCHED = [row for bit in range(schematic.BITS) for row in ((f"SW{bit}",), ())]
+SHARED = [("VSS",), ()] + SWITCHED + [("T1",), ("T3",), (), ("CK",), (), ("SM",), (), ("RS",)]
+CHANNEL = ([("DP", "DN"), (), ("XP", "XN"), (), ("INP",), ("INN",), (), ("YP", "YN"), ("OUTP", "OUTN"), ()]
+           + SHARED + [()] + list(reversed(SHARED))
+           + [("VDD",)] + [(f"G{bit}",) for bit in range(schematic.BITS)]
+           + [(), (), ("CKB",), (), (), ("SMB",), (), ("RSB",), (), ("CLKA",), (), ("SMP",), (), ("RST",)])
 JUMPER_STEPS = 2000     # places tried for a joining column, 50 nm apart each way
 
 # INN's columns pass under INP's track on their way up, which shields some of INP from the
@@ -94,21 +97,21 @@ def nand_pulldown(entry, out, inner, outer, middle):
     """The series pair of a NAND: `inner` gates the device at the output, `outer` the one at VSS."""
     count = entry["ng"]
     if count == 1:
-        return Row("nmos", finger(entry), entry["l"], [inner, outer], [out, middle, "VSS"], [out, inner, outer, "VSS"])
+        return Row("nmos", finger(entry), entry["l"], [inner, outer], [out, middle, "VSS"], [inner, outer, out, "VSS"])
     if count % 2:
         raise ValueError(f"a NAND pull-down of {count} fingers cannot share its diffusion; give 1 or an even count")
     gates, strips = [], []
     for _ in range(count // 2):
         gates += [outer, inner, inner, outer]
         strips += ["VSS", middle, out, middle]
-    return Row("nmos", finger(entry), entry["l"], gates, strips + ["VSS"], [out, inner, outer, "VSS"])
+    return Row("nmos", finger(entry), entry["l"], gates, strips + ["VSS"], [inner, outer, out, "VSS"])
 
 
 def nand_pullup(entry, out, first, second):
     count = entry["ng"]
     strips = ["VDD" if index % 2 == 0 else out for index in range(2 * count + 1)]
     return Row("pmos", finger(entry), entry["l"], [first] * count + [second] * count, strips,
-               [out, first, second, "VDD"])
+               [first, second, out, "VDD"])
 
 
 # GROUPS: ROWS SIDE BY SIDE IN ONE RING
@@ -303,25 +306,33 @@ def side_rows(parameters, own):
             device("nmos", parameters["reset_out"], out, "RS", "VSS")]
 
 
-def logic_rows(parameters):
-    """Clock buffers and bank gates: the NMOS rows and the PMOS rows."""
+def buffer_rows(parameters):
+    """The clock, sample and reset buffers: the NMOS rows and the PMOS rows, the CLKA chain's last
+    among the NMOS and first among the PMOS, so that its two halves meet across the gap."""
     nmos, pmos = [], []
-    for chain, source, inverted, buffered in (("clka", "CLKA", "CKB", "CK"), ("smp", "SMP", "SMB", "SM"),
-                                              ("rst", "RST", "RSB", "RS")):
+    for chain, source, inverted, buffered in (("rst", "RST", "RSB", "RS"), ("smp", "SMP", "SMB", "SM"),
+                                              ("clka", "CLKA", "CKB", "CK")):
         first, second = parameters["buffers"][chain]
         nmos += [device("nmos", first["n"], inverted, source, "VSS"),
                  device("nmos", second["n"], buffered, inverted, "VSS")]
-        pmos += [device("pmos", first["p"], inverted, source, "VDD"),
-                 device("pmos", second["p"], buffered, inverted, "VDD")]
+        pmos = [device("pmos", first["p"], inverted, source, "VDD"),
+                device("pmos", second["p"], buffered, inverted, "VDD")] + pmos
+    return nmos, pmos
+
+
+def gate_rows(parameters):
+    """The NAND pull-downs, highest bit first, and the pull-ups, lowest bit first, so that the
+    two rows of the low bits meet across the middle of the gates."""
+    nmos, pmos = [], []
     for bit, gate in enumerate(parameters["gates"]):
-        nmos.append(nand_pulldown(gate["n"], f"SW{bit}", "CKB", f"G{bit}", f"GS{bit}"))
+        nmos.insert(0, nand_pulldown(gate["n"], f"SW{bit}", "CKB", f"G{bit}", f"GS{bit}"))
         pmos.append(nand_pullup(gate["p"], f"SW{bit}", "CKB", f"G{bit}"))
     return nmos, pmos
 
 
 def headers(parameters):
-    return [device("pmos", parameters["h1"], "T1", "CK", "VDD"),
-            device("pmos", parameters["h3"], "T3", "CK", "VDD")]
+    return [device("pmos", parameters["h1"], "T1", "CK", "VDD", columns=["CK", "VDD", "T1"]),
+            device("pmos", parameters["h3"], "T3", "CK", "VDD", columns=["CK", "VDD", "T3"])]
 
 
 # ROUTING
@@ -375,11 +386,22 @@ def jumpers(terminals, heights, taken):
         xs = [terminal.x for terminal in terminals if terminal.net == net]
         if not xs:
             raise ValueError(f"net {net} has tracks and no column")
-        middle = tech.snap(sum(xs) / len(xs))
+
+        # Under one of the logic's own columns over the core's track, so that the joining columns
+        # of neighbouring tracks do not run side by side; else at the core's end nearest the
+        # logic's middle
+        core = [terminal.x for terminal in terminals if terminal.net == net and terminal.up] or xs
+        logic = [terminal.x for terminal in terminals if terminal.net == net and not terminal.up] or xs
+        middle = min(max((min(logic) + max(logic)) / 2, min(core)), max(core))
+        above = [x for x in logic if min(core) <= x <= max(core)]
+        middle = tech.snap(min(above, key=lambda x: abs(x - middle)) if above else middle)
         for step in range(2 * JUMPER_STEPS + 1):
             x = tech.snap(middle + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1))
             trial = (net, x, ys[0] - END, ys[-1] + END)
-            if not clashes([trial], taken + found):
+
+            # A column of its own net beside it, not on it, would put two Via3 cuts too close or merge them
+            beside = [(other, x2, low, high) for other, x2, low, high in taken if other == net and 1e-6 < abs(x2 - x)]
+            if not clashes([trial], taken + found) and not clashes([(f"{net} joined", *trial[1:])], beside):
                 found.append(trial)
                 break
         else:
@@ -467,19 +489,21 @@ def build(parameters):
     if problems:
         raise ValueError(f"columns of the core clash: {problems[:4]}")
 
-    # LOGIC ROW above the channel: NMOS gates, headers, PMOS gates
-    nmos, pmos = logic_rows(parameters)
-    logic = [group(layout, f"{NAME}_logicn", nmos, "p", "VSS", False),
-             group(layout, f"{NAME}_headers", headers(parameters), "n", "VDD", False),
-             group(layout, f"{NAME}_logicp", pmos, "n", "VDD", False)]
-    widths = [element.box[2] - element.box[0] for element in logic]
+    # LOGIC ROW above the channel: buffers and headers, then the bank gates
+    buffers_n, buffers_p = buffer_rows(parameters)
+    gates_n, gates_p = gate_rows(parameters)
+    logic = [group(layout, f"{NAME}_buffers", buffers_n, "p", "VSS", False),
+             group(layout, f"{NAME}_headers", buffers_p[:2] + headers(parameters) + buffers_p[2:], "n", "VDD",
+                   False),
+             group(layout, f"{NAME}_gatesn", gates_n, "p", "VSS", False),
+             group(layout, f"{NAME}_gatesp", gates_p, "n", "VDD", False)]
     floor = y0 + (len(CHANNEL) - 1) * PITCH + ROW_CLEAR
-    x = -widths[0] - GAP - widths[1] / 2
+    x = -(sum(element.box[2] - element.box[0] for element in logic) + GAP * (len(logic) - 1)) / 2
     logic_terms = []
-    for element, width in zip(logic, widths):
+    for element in logic:
         _, terminals = placed(top, element, x - element.box[0], floor - element.box[1])
         logic_terms += terminals
-        x += width + GAP
+        x += element.box[2] - element.box[0] + GAP
     logic_columns = segments(logic_terms, heights)
     problems = clashes(logic_columns, core_columns)
     if problems:

@@ -191,13 +191,17 @@ class PairWiring:
 
 @dataclass(frozen=True)
 class Layout:
-    """Layout parasitics that the core carries: P1's cell on D, P3's cell on X, and the coupling of
-    each D into its own side's Y and OUT, in F."""
+    """Layout parasitics that the core carries: P1's cell on D, P3's cell on X, the coupling of
+    each D into its own side's Y and OUT, and the block's routing beyond its cells, in F."""
 
     p1: PairWiring = PairWiring()
     p3: PairWiring = PairWiring()
     d_y: float = 0.0
     d_out: float = 0.0
+    routing: dict = field(default_factory=dict)     # D, X, Y, OUT, T1 and T3 and the logic's nets
+
+    def wire(self, net):
+        return self.routing.get(net, 0.0)
 
     def at(self, sizes):
         return replace(self, p1=self.p1.at(sizes.w1), p3=self.p3.at(sizes.w3))
@@ -274,6 +278,10 @@ class Core:
         # drain-to-tail wiring couple nodes that move apart, so the integration carries them.
         self.c_d_devices += pair1.gate + pair1.gate_other + pair1.ground + layout.d_y + layout.d_out
         self.c_x += pair3.gate + pair3.gate_other + pair3.ground
+
+        # BLOCK ROUTING, as if grounded
+        self.c_d_devices += layout.wire("D")
+        self.c_x += layout.wire("X")
         self.c_dd, self.c_dt = pair1.drains, pair1.tail
         self.c_xx, self.c_xt = pair3.drains, pair3.tail
 
@@ -287,11 +295,11 @@ class Core:
         # P2's gate to drain overlap keeps coupling D into OUT after P2 is off, so the output
         # settles only when both D nodes have reached VDD.
         self.c_do = s.w2 * self.p2.at("cgd", self.p2.vgs[0]) + layout.d_y + layout.d_out
-        self.c_out += layout.d_y + layout.d_out
+        self.c_out += layout.d_y + layout.d_out + layout.wire("OUT") + layout.wire("Y")
         self.c_t1 = (2 * s.w1 * self.p1.at("cgs", quiet) + s.wh1 * self.h1.cdb
-                     + 2 * pair1.gate_tail + pair1.tail_ground)
+                     + 2 * pair1.gate_tail + pair1.tail_ground + layout.wire("T1"))
         self.c_t3 = (2 * s.w3 * self.p3.at("cgs", quiet) + s.wh3 * self.h3.cdb
-                     + 2 * pair3.gate_tail + pair3.tail_ground)
+                     + 2 * pair3.gate_tail + pair3.tail_ground + layout.wire("T3"))
 
         # The falling RST couples the overlap of both output reset switches onto OUT, a few mV
         # below VSS. Its channel charge leaves through VSS, because the edge is slow.

@@ -1,5 +1,6 @@
 import argparse
 import concurrent.futures
+import copy
 import os
 import json
 import math
@@ -273,6 +274,9 @@ class Design:
     def __init__(self, tables, sizes, bank, fixed=0.0, layout=None):
         self.tables, self.sizes, self.bank, self.fixed = tables, sizes, bank, fixed
         self.layout = layout or model.Layout()
+        # Buffers and gates are sized for their gate loads. Sized for the routing as well, with the
+        # core sized for it too, the clka buffer's first stage grew to 10 um and the block took 0.1
+        # to 0.3 pJ more for 0.26 ns less at SS, and the energy row is the one that fails.
         self.gates = bank_gates(tables, bank)
         ck, ckb = clock_loads(tables, sizes, self.gates)
         self.buffers = {
@@ -280,9 +284,18 @@ class Design:
             "smp": chain(tables, 2 * gate_cap(tables, "nmos", "tt_27", sizes.w_sample)),
             "rst": chain(tables, 2 * gate_cap(tables, "nmos", "tt_27", sizes.w_reset_out)),
         }
-        self.ck_load, self.ckb_load = ck, ckb
+        self.ck_load = ck + self.layout.wire("CK")
+        self.ckb_load = ckb + self.layout.wire("CKB")
         self.switch_junction = bank.switch * (tables.lookup("nmos", "tt_27", L_SHORT, "cdb_ff_per_um", vgs=0.25)
                                               + tables.lookup("nmos", "tt_27", L_SHORT, "cgd_ff_per_um", vgs=0.25))
+
+    def prelayout(self):
+        """The same devices without the block's routing, as the pre-layout netlist draws them."""
+        other = copy.copy(self)
+        other.layout = replace(self.layout, routing={})
+        other.ck_load = self.ck_load - self.layout.wire("CK")
+        other.ckb_load = self.ckb_load - self.layout.wire("CKB")
+        return other
 
     def core(self, corner):
         delay, fall = start_delay(self.tables, self.buffers["clka"], self.ck_load, self.ckb_load, corner.name)
@@ -489,16 +502,20 @@ def parameters(design, predictions=None):
 
 # PREDICTIONS
 def clock_energy(design, code, corner="tt_27"):
-    """Energy from VDD per period for the clock, sample and reset nets and the bank gates in `code`."""
+    """Energy from VDD per period for the clock, sample and reset nets and the bank gates in `code`,
+    wiring included."""
     tables, s = design.tables, design.sizes
     inverter_in = lambda stage: (gate_cap(tables, "nmos", corner, stage["n"]["w"])
                                  + gate_cap(tables, "pmos", corner, stage["p"]["w"]))
+    wire = design.layout.wire
     total = design.ck_load + design.ckb_load + inverter_in(design.buffers["clka"][1])
     total += 2 * gate_cap(tables, "nmos", corner, s.w_sample) + inverter_in(design.buffers["smp"][1])
     total += 2 * gate_cap(tables, "nmos", corner, s.w_reset_out) + inverter_in(design.buffers["rst"][1])
+    total += wire("SM") + wire("SMB") + wire("RS") + wire("RSB")
     for bit in range(design.bank.bits):
         if (code >> bit) & 1:
             total += 2 * design.bank.slices(bit) * gate_cap(tables, "nmos", corner, design.bank.switch)
+            total += wire(f"SW{bit}")
     return total * model.VDD ** 2
 
 
@@ -539,11 +556,18 @@ def offset_sigma(design, corner, cd, gain):
 
 
 def predict_corner(design, corner, need):
-    """Every figure the sizing predicts at one corner, at the code it predicts for the schematic."""
-    core = design.core(corner)
+    """Every figure the sizing predicts at one corner: on the pre-layout netlist at the code it
+    predicts for it, and on the extracted block, whose routing the design carries, at the code
+    it predicts for the extracted bank."""
     codes = windows(design, corner)
-    code = pick(codes["schematic"], need)
+    extracted = design.core(corner)
     code_extracted = pick(codes["extracted"], need)
+    cd_extracted = codes["extracted"][code_extracted]
+
+    # PRE-LAYOUT NETLIST
+    prelayout = design.prelayout()
+    core = prelayout.core(corner)
+    code = pick(codes["schematic"], needed_cd(core, need))
     cd = codes["schematic"][code]
     points = np.linspace(-VIN, VIN, 5)
     cases = [Case(VCM + v / 2, VCM - v / 2, cd) for v in points]
@@ -562,23 +586,33 @@ def predict_corner(design, corner, need):
     shift = max(abs(vc[5] - vocm), abs(vc[6] - vocm))
     faulted_gain = (vd[10] - vd[11]) / (2 * VIN)
     faulted_shift = max(abs(vc[7] - vc[8]), abs(vc[9] - vc[8]))
-    energy = float(np.max(batch.charge[:5])) * model.VDD + clock_energy(design, code)
+    energy = float(np.max(batch.charge[:5])) * model.VDD + clock_energy(prelayout, code)
+
+    # EXTRACTED BLOCK
+    cases = [Case(VCM + v / 2, VCM - v / 2, cd_extracted) for v in (-VIN, 0.0, VIN)]
+    batch = extracted.simulate(cases, stop=5e-9, waves=True)
+    vd_extracted = batch.waves[at, :, 4] - batch.waves[at, :, 5]
+    gain_extracted = (vd_extracted[2] - vd_extracted[0]) / (2 * VIN)
+    energy_extracted = float(np.max(batch.charge)) * model.VDD + clock_energy(design, code_extracted)
 
     # The extracted bank's gain error at the code calibration picks: the nearer of the two
     # codes around the need, through the model's sensitivity of gain to D.
     ext = codes["extracted"]
     around = [c for c in (code_extracted - 1, code_extracted, code_extracted + 1) if 0 <= c < len(ext)]
-    sensitivity = (gains(core, [need * 1.02])[0] - GAIN) / 0.02 / GAIN
+    sensitivity = (gains(extracted, [need * 1.02])[0] - GAIN) / 0.02 / GAIN
     error = min(abs(sensitivity * (ext[c] - need) / need) for c in around) * 100
     found = {"code": code, "code_extracted": code_extracted, "need_ff": need * 1e15, "gain": gain,
              "vocm_mv": vocm * 1e3, "inl_mv": inl * 1e3, "cm_shift_mv": shift * 1e3,
              "cm_shift_quarter_p3_mv": faulted_shift * 1e3, "gain_quarter_p3": faulted_gain,
-             "energy_pj": energy * 1e12, "gain_error_extracted_pct": error}
+             "energy_pj": energy * 1e12, "gain_error_extracted_pct": error,
+             "gain_extracted": gain_extracted, "energy_extracted_pj": energy_extracted * 1e12}
     if corner.process == "ss":
         timing = core.simulate([Case(VCM + VIN / 2, VCM - VIN / 2, cd)], stop=WINDOW, waves=True)
         found["t_amp_ns"] = model.settle_time(timing) * 1e9
+        timing = extracted.simulate([Case(VCM + VIN / 2, VCM - VIN / 2, cd_extracted)], stop=WINDOW, waves=True)
+        found["t_amp_extracted_ns"] = model.settle_time(timing) * 1e9
     if corner.name in ("tt_0", "tt_27", "ff_85", "ss_85"):
-        sigma, terms = offset_sigma(design, corner, cd, gain)
+        sigma, terms = offset_sigma(design, corner, cd_extracted, gain_extracted)
         found["offset_sigma_mv"] = sigma * 1e3
         found["offset_terms_mv"] = {name: value * 1e3 for name, value in terms.items()}
     return found
@@ -605,7 +639,10 @@ ROWS = [
     ("gain_quarter_p3", "gain, P3 at a quarter, code 0", "{:.2f}"),
     ("t_amp_ns", "amplification time (ns)", "{:.2f}"),
     ("energy_pj", "energy per period (pJ)", "{:.3f}"),
-    ("offset_sigma_mv", "offset sigma (mV)", "{:.2f}"),
+    ("gain_extracted", "extracted block: gain at its code", "{:.3f}"),
+    ("t_amp_extracted_ns", "extracted block: amplification time (ns)", "{:.2f}"),
+    ("energy_extracted_pj", "extracted block: energy per period (pJ)", "{:.3f}"),
+    ("offset_sigma_mv", "extracted block: offset sigma (mV)", "{:.2f}"),
 ]
 
 
@@ -636,6 +673,12 @@ def wiring_report(table):
         source = ("an allowance until the block is extracted" if entry["from"] == "allowance"
                   else f"from `{entry['from']}`")
         lines.append(f"- {label}: {entry['ff']:g} fF on each side, {source}.")
+    routing = {**coupling.SIDED, **coupling.SHARED_NETS, **coupling.SWITCHED}
+    sources = {table["block"][figure]["from"] for figure in routing}
+    lines += ["", "The block's routing beyond its pair and bank cells, which the extracted figures below carry "
+              f"({', '.join(sorted(sources))}), in fF:", "",
+              "| " + " | ".join(routing.values()) + " |", "|" + " --- |" * len(routing),
+              "| " + " | ".join(f"{table['block'][figure]['ff']:.1f}" for figure in routing) + " |"]
     return lines
 
 
@@ -647,9 +690,11 @@ def report(design, predictions, table=None):
         "# Residue amplifier sizing",
         "",
         "The gm/ID tables and the table-based model of the core gave these sizes and figures.",
-        "The figures are the model's, not a simulation's. The model carries the layout parasitics listed below,",
-        "which the schematic lacks. Each corner uses the code the model predicts for the schematic, where a",
-        "cap_cmim on each D node stands in for the sheet capacitance of the extracted bank.",
+        "The figures are the model's, not a simulation's. The model carries the layout parasitics listed below.",
+        "The first rows are at the code the model predicts for the pre-layout netlist, where a cap_cmim on",
+        "each D node stands in for the sheet capacitance of the extracted bank, with the pair cells' wiring",
+        "and without the block's routing. The rows marked extracted block carry the routing and the",
+        "extracted bank at the code predicted for it. The offset sigma is the extracted block's.",
         "",
         "| device | w (um) | l (um) | fingers |",
         "| --- | --- | --- | --- |",
@@ -694,11 +739,19 @@ def main(argv=None):
     try:
         table = coupling.load(arguments.coupling)
         tables = gmid.load()
-        design, found = size(tables, layout=coupling.layout(table))
+
+        # The devices are sized without the block's routing. Sized with it for the same time at
+        # ss_27, P1 grew to 16.8 um and P3 to 9.6 um, and the energy, the row that fails on the
+        # extracted block, would grow with them. The routing is added for the codes and figures
+        # that the sizing predicts for the extracted block.
+        routed = coupling.layout(table)
+        design, found = size(tables, layout=replace(routed, routing={}))
         design, found = settle(design, found, table)
 
         # The table holds only for the cells it was extracted from, so new sizes need a new extraction
         coupling.require(table, design.sizes)
+        design = Design(design.tables, design.sizes, design.bank, design.fixed, routed)
+        found = needs(design)
         predictions = {name: plain(value) for name, value in predict(design, found, arguments.jobs).items()}
     except (SizingError, model.ModelError, ValueError) as error:
         print(f"sizing failed: {error}", file=sys.stderr)

@@ -2,7 +2,7 @@
 
 insetcells is a Python library that draws layout primitives for IHP SG13G2 (sg13_lv_nmos, sg13_lv_pmos, cap_cmim) with klayout.db. It is meant to build the fully dynamic blocks of a pipelined SAR ADC, the residue amplifier and the DLL that times it, from these primitives. Every cell comes out of code: the layout, the xschem schematic and symbol, the SPICE netlist that xschem writes and the LEF view are generated from one parameter set, and each cell is signed off on its extracted netlist.
 
-Today the primitives are built: the matched differential pair, the guard ring, the current-starved inverter, the cap_cmim unit and the switched capacitor bank. The 65 cells in `signoff/primitives.toml` pass DRC, LVS, extraction and the LEF check in sign-off, and the benches of the pair, the inverter and the bank run on their extracted netlists at the nine corners. CACE datasheets of the primitives are in `doc/datasheets/`. The residue amplifier is sized by code from gm/ID tables of the kit's devices and the extracted wiring of its pair cells, and its schematic, symbol, layout and LEF view come from one parameter set. The layout passes DRC and LVS, and `signoff/residue_amp.toml` judges every row on its extracted netlist. Every binding row with a bench is met there but the energy, which the layout's clock and bank-gate wiring puts at 1.4 to 1.6 pJ against 1 pJ. `doc/residue_amp.rst` describes the design, its layout and its results. The DLL is not built yet. `signoff/pending` lists every item that is still open, including the amplifier's energy, its Verilog-A model and the P3 fault that the common-mode row does not catch, three matched pairs whose extracted drains differ by more than 0.2 fF and the bank whose bits share their plates, whose carry steps miss their rows.
+Today the primitives are built: the matched differential pair, the guard ring, the current-starved inverter, the cap_cmim unit and the switched capacitor bank. The 65 cells in `signoff/primitives.toml` pass DRC, LVS, extraction and the LEF check in sign-off, and the benches of the pair, the inverter and the bank run on their extracted netlists at the nine corners. CACE datasheets of the primitives are in `doc/datasheets/`. The residue amplifier is sized by code from gm/ID tables of the kit's devices and the extracted wiring of its pair cells, and its schematic, symbol, layout and LEF view come from one parameter set. The layout passes DRC and LVS, and `signoff/residue_amp.toml` judges every row on its extracted netlist. Every binding row with a bench is met there but the energy, which the wiring of the clock buffers and bank gates puts at 1.14 to 1.22 pJ against 1 pJ after three recorded attempts. The offset is also held at the worst FF and SS corners, and the gain, common-mode, time and energy rows at 1.14 V and 1.26 V, where the time and the energy miss. `doc/residue_amp.rst` describes the design, its layout and its results. The DLL is not built yet. `signoff/pending` lists every item that is still open, including the amplifier's energy, its Verilog-A model and the P3 fault that the common-mode row does not catch, three matched pairs whose extracted drains differ by more than 0.2 fF and the bank whose bits share their plates, whose carry steps miss their rows.
 
 ## Commands
 
@@ -111,7 +111,7 @@ The amplifier follows the architecture's plan: P1 on a shared clocked header cha
 | `G0` to `G6` | in | gain code; a set bit floats its slices during amplification, and a higher code lowers the gain |
 | `VDD`, `VSS` | supply | 1.2 V and ground |
 
-`make sizing` derives every width from the gm/ID tables (`insetcells/blocks/residue_amp/gmid_tables.csv`, written by `make tables` from `benches/gmid.sp`) and from the targets of the budget. It checks its choices with a table-based model of the core, and writes the parameter set `insetcells/blocks/residue_amp/residue_amp.json`, which holds the code it predicts at every corner, and the sizing report in `doc/`. The sizing also reads the extracted coupling of the two pair cells that the layout places from `insetcells/blocks/residue_amp/coupling.json`, written by `python -m insetcells.blocks.residue_amp.coupling`, and refuses sizes that place other cells until they are extracted. `make build` writes the schematic, symbol, netlist, layout and LEF view from the parameter set, and a pre-layout netlist with a stand-in MIM for the bank's sheet on each D that only the sizing tests read.
+`make sizing` derives every width from the gm/ID tables (`insetcells/blocks/residue_amp/gmid_tables.csv`, written by `make tables` from `benches/gmid.sp`) and from the targets of the budget. It checks its choices with a table-based model of the core, and writes the parameter set `insetcells/blocks/residue_amp/residue_amp.json`, which holds the code it predicts at every corner, and the sizing report in `doc/`. The sizing also reads the extracted coupling of the two pair cells that the layout places from `insetcells/blocks/residue_amp/coupling.json`, written by `python -m insetcells.blocks.residue_amp.coupling --p1 CELL --p3 CELL --block`, and refuses sizes that place other cells until they are extracted. With `--block` the table also holds what the drawn block adds around its cells (`signoff extract` of the block and the bank), which the sizing carries into the codes, gain, time, energy and offset that it predicts for the extracted block. `make build` writes the schematic, symbol, netlist, layout and LEF view from the parameter set, and a pre-layout netlist with a stand-in MIM for the bank's sheet on each D that only the sizing tests read.
 
 The benches run the block in one xschem testbench (`benches/residue_amp/testbench.sch`) at the 100 MHz timing of the architecture, with the coarse DAC precharged and then floating, and 200 fF cap_cmim loads. From the command line:
 
@@ -122,7 +122,10 @@ python -m insetcells.blocks.residue_amp.bench cm --corner ff_0 --code 40
 python -m insetcells.blocks.residue_amp.bench timing --corner ss_85
 python -m insetcells.blocks.residue_amp.bench energy --corner ff_85
 python -m insetcells.blocks.residue_amp.offset --corner tt_27
+python -m insetcells.blocks.residue_amp.interface --netlist build/extracted/residue_amp.spice
 ```
+
+The last prints the output common mode at the SMP fall, its step as SMP falls, its settling time and the effect of holding SMP low while RST is high, which the converter's timing must not do.
 
 The schematic netlist that LVS reads holds only the drawn devices, so it lacks the bank's sheet, and `signoff sim ... --schematic` runs on it with too little gain for calibration to reach 4.0. Figures before layout come from the benches run on `build/netlist/residue_amp_prelayout.spice` (give it as `--netlist` to a bench).
 
