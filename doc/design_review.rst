@@ -212,7 +212,7 @@ Severity is *serious* where the case breaks a binding row or the function, and *
    * - L12
      - serious
      - The first layout took 1.42 to 1.62 pJ a period against the 1 pJ row. The routing of the clock buffers and bank gates added about 0.9 pJ: each SW net carried 65 to 96 fF, of which 4 to 11 fF lie inside each bank, CKB 102 fF, and CK, SM, RS, SMB and RSB 37 to 57 fF, most of it between neighbouring tracks and columns.
-     - Open after three recorded attempts (doc/attempts). One set of bank gates beside the buffers, spaced clock and gate tracks and joins under the gates' own columns brought the block to 1.14 to 1.22 pJ. With no wiring on the gates' nets but the banks' own, the block would still take 0.98 to 1.02 pJ, so the clock, sample and reset nets must shrink as well.
+     - Open after three recorded attempts (doc/attempts). One set of bank gates beside the buffers, spaced clock and gate tracks and joins under the gates' own columns brought the block to 1.14 to 1.22 pJ. With the gates' nets cut to the banks' own wiring the block would still take 0.98 to 1.02 pJ, and only about a third of today's logic wiring gives 0.85 to 0.99 pJ (copies of the extracted netlist, energy attempt 3).
      - ``energy`` and ``energy_supply`` rows, in signoff/pending with their figures.
    * - L13
      - serious

@@ -10,4 +10,25 @@ Sizing the buffers and gates for the extracted routing as well was tried on the 
 Analysis
 --------
 
-A set bit of the code swings its SW net and its slices' gates once a period, about 1.44 pJ per pF. The two banks alone carry 8 to 21 fF of each SW net and the slices 0.5 to 30 fF, and the calibrated code sets two to five bits over the corners. The rest of the block takes 0.70 to 0.74 pJ at ff_85 with no wiring on the logic's nets. To stay under 1 pJ at every corner, the SW nets must keep under about 25 fF each outside the banks and the clock, sample and reset nets under about 80 fF together. That needs the seven gates of a side drawn as one compact row beside the bank's SW columns, with shared supply strips, which our group drawing does not do (every device gets its own Metal3 columns, 4.6 µm a gate), and a separate driver for the gates' clock so that CKB's load does not slow CK. The row stays in signoff/pending as unmet with the best figure of this attempt.
+A set bit of the code swings its SW net and its slices' gates once a period, about 1.44 pJ per pF. The two banks alone carry 8 to 21 fF of each SW net and the slices 0.5 to 30 fF, and the calibrated code sets two to five bits over the corners. Copies of the extracted netlist of this attempt with the logic's wiring replaced by fixed capacitors to VSS, each calibrated again and run through the energy bench (2026-12-21), give what a better logic layout could reach:
+
+.. list-table:: Energy with the logic's wiring replaced (pJ)
+   :header-rows: 1
+
+   * - wiring on the logic's nets
+     - corners
+     - energy
+   * - none but the banks' own on the SW nets
+     - tt_27, ss_27
+     - 0.76, 0.79
+   * - SW nets with the banks' own and 4 fF, CKB 35 fF, the other clock, sample and reset nets as drawn
+     - tt_27, ss_0, ss_27, ff_85
+     - 0.98 to 1.02
+   * - SW nets with the banks' own and 16 fF, CKB 40 fF, CK 18 fF, SM and RS 14 fF, SMB and RSB 6 fF
+     - tt_0, tt_27, ss_27, ss_85
+     - 0.89 to 0.99
+   * - SW nets with the banks' own and 4 fF, CKB 35 fF, CK 15 fF, SM and RS 12 fF, SMB and RSB 5 fF
+     - tt_27, ff_0, ss_27, ss_85
+     - 0.85 to 0.92
+
+Gates beside the banks alone do not meet the row. The logic as a whole has to shrink to about a third of its wiring: each bank's seven gates drawn as one compact group over its SW columns, sharing their columns and supply strips, and the buffers drawn as one compact group over the middle, so that CK, SM and RS reach the switch groups directly. Our group drawing gives every device its own Metal3 columns (4.6 µm a gate), so that is a new drawing of the logic, and even then the third row above keeps only 1 % at ss_85. The row stays in signoff/pending as unmet with the best figure of this attempt.
