@@ -253,7 +253,8 @@ def test_predicted_energy_at_ff_85_agrees_with_the_bench(tmp_path_factory):
 # PREDICTIONS AGAINST THE BENCH ON THE EXTRACTED BLOCK, at the code predicted for it
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
-    # signoff extract reads the block's GDS from the build folder, so it is drawn there first
+    # signoff extract reads the block's GDS and netlist from the build folder, so both are written there first
+    schematic.write(bench.ROOT / "build", PARAMETERS)
     layout.write(bench.ROOT / "build", PARAMETERS)
     folder = tmp_path_factory.mktemp("extracted")
     return coupling.extract(coupling.BLOCK_CONFIG, [schematic.NAME], folder)[schematic.NAME]
