@@ -316,7 +316,7 @@ The first bench of a corner keeps its calibration for the others, and the 40 mis
 Results
 -------
 
-Every binding row with a bench is met on the extracted netlist but the energy, which the wiring of the clock buffers and bank gates puts 14 to 22 % over its row (design review L12). The extracted figures come from ``signoff run signoff/residue_amp.toml -j 6`` of 2026-12-21 on the layout described above, which took 11 min 18 s on eight cores. The pre-layout figures come from the same benches run by signoff on the pre-layout netlist of the same sizes (the drawn devices with the stand-in MIM on each D) the same day, through a copy of the configuration that pointed at that netlist (``--only spec -j 6``). The amplification time binds at SS only.
+Every binding row with a bench is met on the extracted netlist but the energy, which the wiring of the clock buffers and bank gates puts 14 to 22 % over its row (design review L12). The extracted figures come from ``signoff run signoff/residue_amp.toml -j 6`` of 2026-12-21 on the layout described above, which took 11 min 18 s on eight cores. CI on a clean clone of the same layout read every figure the same but the gain error at tt_85 and 1.14 V (0.02 % against 0.002 %), where its calibration started from the sizing's later prediction and read the same code 72 in another transient of the search (gain 3.9994 against 3.9999). There the sign-off run took 32 min on two cores for 252 transients on the extracted netlist. The pre-layout figures come from the same benches run by signoff on the pre-layout netlist of the same sizes (the drawn devices with the stand-in MIM on each D) the same day, through a copy of the configuration that pointed at that netlist (``--only spec -j 6``). The amplification time binds at SS only.
 
 .. list-table:: Rows on the extracted netlist, pre-layout figures in parentheses
    :header-rows: 1
@@ -499,7 +499,7 @@ The block is tuned for 1.2 V. Our own rows hold the gain error after calibration
      - 0.09 (0.06)
    * - gain_error_supply
      - tt_85
-     - 0.00 (0.06)
+     - 0.02 (0.06)
      - 0.15 (0.29)
    * - cm_shift_supply (at most 20 mV)
      - tt_0
