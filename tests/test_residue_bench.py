@@ -572,3 +572,17 @@ def test_netlists_that_differ_in_comments_share_a_calibration(tmp_path):
     changed = tmp_path / "changed.spice"
     changed.write_text(STANDIN.read_text().replace("w=", "w=1", 1))
     assert bench.calibration_file(bench.Setup(netlist=changed, folder=tmp_path, corner="tt_27")) != named[0]
+
+
+def test_code_given_is_used_without_calibrating(monkeypatch, capsys):
+    monkeypatch.setattr(bench, "calibrated", lambda setup: pytest.fail("calibrated without need"))
+    assert bench.code_for(None, 37) == 37
+    assert capsys.readouterr().out == ""
+
+
+def test_code_of_an_unbracketed_calibration_says_so(monkeypatch, capsys):
+    monkeypatch.setattr(bench, "calibrated",
+                        lambda setup: calibrate.Calibration(127, 3.93, -1.75, 7, False, {127: (49.1, -49.1)}))
+    assert bench.code_for(None, what="study") == 127
+    out = capsys.readouterr().out
+    assert "the study runs at end code 127" in out and "cal_gain = 3.9300" in out

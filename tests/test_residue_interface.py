@@ -12,7 +12,7 @@ STEP = 0.01
 
 
 def level(points, time):
-    return interface.value_at(points, time) if time <= points[-1][0] else points[-1][1]
+    return bench.value_at(points, time) if time <= points[-1][0] else points[-1][1]
 
 
 def made_up(periods=6, vocm=250.0, tau=0.5, step=-25.0, drift=0.0, hold=0.0, differentials=None):
@@ -101,9 +101,9 @@ def test_missing_outputs_raise(tmp_path):
 @pytest.mark.parametrize("time", [-0.001, 2.001])
 def test_value_just_outside_the_waveform_raises(time):
     samples = [(0.0, 0.0), (2.0, 4.0)]
-    assert interface.value_at(samples, 0.5) == 1.0
+    assert bench.value_at(samples, 0.5) == 1.0
     with pytest.raises(BenchError, match="outside the waveform"):
-        interface.value_at(samples, time)
+        bench.value_at(samples, time)
 
 
 # FIGURES

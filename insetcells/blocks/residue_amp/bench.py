@@ -534,11 +534,14 @@ def shift(vocm_mv, vocm_low_mv, vocm_high_mv):
             "vocm_mv": vocm_mv}
 
 
-def _at(samples, time):
-    times = [sample[0] for sample in samples]
-    index = bisect.bisect_left(times, time)
-    if index == 0:
-        return samples[0][1]
+def value_at(samples, time):
+    """Linear interpolation; a time outside the waveform raises instead of holding an end value."""
+    first, last = samples[0][0], samples[-1][0]
+    if not first <= time <= last:
+        raise BenchError(f"{time:.3f} ns is outside the waveform, which covers {first:.3f} to {last:.3f} ns")
+    index = bisect.bisect_left([sample[0] for sample in samples], time)
+    if samples[index][0] == time:
+        return samples[index][1]
     (t1, v1), (t2, v2) = samples[index - 1], samples[index]
     return v1 + (v2 - v1) * (time - t1) / (t2 - t1)
 
@@ -553,7 +556,7 @@ def settling(samples, crossing, band_mv=BAND_MV, final=FINAL, window=WINDOW):
     if first > crossing or last < crossing + window - STEP / 2:
         raise BenchError(f"the waveform covers {first:.3f} to {last:.3f} ns, "
                          f"not {crossing:.3f} to {crossing + window:.3f} ns")
-    reference = _at(samples, crossing + final)
+    reference = value_at(samples, crossing + final)
 
     outside = None
     for index in range(len(samples) - 1, -1, -1):

@@ -1,5 +1,4 @@
 import argparse
-import bisect
 import math
 import pathlib
 import sys
@@ -60,18 +59,6 @@ def differential(rows):
     return [(time, positive - negative) for time, positive, negative in rows]
 
 
-def value_at(samples, time):
-    """Linear interpolation; a time outside the waveform raises instead of holding an end value."""
-    first, last = samples[0][0], samples[-1][0]
-    if not first <= time <= last:
-        raise BenchError(f"{time:.3f} ns is outside the waveform, which covers {first:.3f} to {last:.3f} ns")
-    index = bisect.bisect_left([sample[0] for sample in samples], time)
-    if samples[index][0] == time:
-        return samples[index][1]
-    (t1, v1), (t2, v2) = samples[index - 1], samples[index]
-    return v1 + (v2 - v1) * (time - t1) / (t2 - t1)
-
-
 # FIGURES
 def settling(samples, crossing, reference_time, band_mv=BAND_MV):
     """Time in ns from the crossing until the samples stay within band_mv of their value at
@@ -81,7 +68,7 @@ def settling(samples, crossing, reference_time, band_mv=BAND_MV):
     if samples[0][0] > crossing or samples[-1][0] < reference_time:
         raise BenchError(f"the waveform covers {samples[0][0]:.3f} to {samples[-1][0]:.3f} ns, "
                          f"not {crossing:.3f} to {reference_time:.3f} ns")
-    reference = value_at(samples, reference_time)
+    reference = bench.value_at(samples, reference_time)
     inside = [sample for sample in samples if crossing <= sample[0] < reference_time]
     inside.append((reference_time, reference))
 
@@ -104,9 +91,9 @@ def period_figures(rows, index):
     """Common-mode figures of measured period `index` (the warm-up comes before index 0)."""
     start = bench.start(index + 1)
     common = common_mode(rows)
-    before = value_at(common, start + OPEN)
-    after = value_at(common, start + AFTER)
-    held = value_at(common, start + HELD)
+    before = bench.value_at(common, start + OPEN)
+    after = bench.value_at(common, start + AFTER)
+    held = bench.value_at(common, start + HELD)
     if abs(held - after) > HOLD_MV:
         raise BenchError(f"period {index}: the common mode moves {held - after:+.3f} mV from {AFTER:g} to "
                          f"{HELD:g} ns after the CLKA fall, more than {HOLD_MV} mV, so the sampling step "
@@ -131,8 +118,8 @@ def gain(rows, positive_index, negative_index):
     """Gain from the differential outputs of two periods at +INPUT_MV and -INPUT_MV, read where the
     calibration reads them."""
     difference = differential(rows)
-    positive = value_at(difference, bench.sample_time(positive_index))
-    negative = value_at(difference, bench.sample_time(negative_index))
+    positive = bench.value_at(difference, bench.sample_time(positive_index))
+    negative = bench.value_at(difference, bench.sample_time(negative_index))
     return calibrate.gain(positive, negative)
 
 

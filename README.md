@@ -2,7 +2,7 @@
 
 insetcells is a Python library that draws layout primitives for IHP SG13G2 (sg13_lv_nmos, sg13_lv_pmos, cap_cmim) with klayout.db. It is meant to build the fully dynamic blocks of a pipelined SAR ADC, the residue amplifier and the DLL that times it, from these primitives. Every cell comes out of code: the layout, the xschem schematic and symbol, the SPICE netlist that xschem writes and the LEF view are generated from one parameter set, and each cell is signed off on its extracted netlist.
 
-Today the primitives are built: the matched differential pair, the guard ring, the current-starved inverter, the cap_cmim unit and the switched capacitor bank. The 65 cells in `signoff/primitives.toml` pass DRC, LVS, extraction and the LEF check in sign-off, and the benches of the pair, the inverter and the bank run on their extracted netlists at the nine corners. CACE datasheets of the primitives are in `doc/datasheets/`. The residue amplifier is sized by code from gm/ID tables of the kit's devices and the extracted wiring of its pair cells, and its schematic, symbol, layout and LEF view come from one parameter set. The layout passes DRC and LVS, and `signoff/residue_amp.toml` judges every row on its extracted netlist. Every binding row with a bench is met there but the energy, which the wiring of the clock buffers and bank gates puts at 1.14 to 1.22 pJ against 1 pJ after three recorded attempts. The offset is also held at the worst FF and SS corners, and the gain, common-mode, time and energy rows at 1.14 V and 1.26 V, where the time and the energy miss. `doc/residue_amp.rst` describes the design, its layout and its results. The DLL is not built yet. `signoff/pending` lists every item that is still open, including the amplifier's energy, its Verilog-A model and the P3 fault that the common-mode row does not catch, three matched pairs whose extracted drains differ by more than 0.2 fF and the bank whose bits share their plates, whose carry steps miss their rows.
+Today the primitives are built: the matched differential pair, the guard ring, the current-starved inverter, the cap_cmim unit and the switched capacitor bank. The 65 cells in `signoff/primitives.toml` pass DRC, LVS, extraction and the LEF check in sign-off, and the benches of the pair, the inverter and the bank run on their extracted netlists at the nine corners. CACE datasheets of the primitives are in `doc/datasheets/`. The residue amplifier is sized by code from gm/ID tables of the kit's devices and the extracted wiring of its pair cells, and its schematic, symbol, layout and LEF view come from one parameter set. The layout passes DRC and LVS, and `signoff/residue_amp.toml` judges every row on its extracted netlist. Every binding row with a bench is met there but the energy, which the wiring of the clock buffers and bank gates puts at 1.14 to 1.22 pJ against 1 pJ after three recorded attempts (CI sign-off run of 2026-12-21, listed in the design note). The offset is also held at the worst FF and SS corners, and the gain, common-mode, time and energy rows at 1.14 V and 1.26 V, where the time and the energy miss. `doc/residue_amp.rst` describes the design, its layout and its results. The DLL is not built yet. `signoff/pending` lists every item that is still open, including the amplifier's energy, its Verilog-A model and the P3 fault that the common-mode row does not catch, three matched pairs whose extracted drains differ by more than 0.2 fF and the bank whose bits share their plates, whose carry steps miss their rows.
 
 ## Commands
 
