@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of the first release was reviewed before any design work by reviewers who had only the specification and the architecture. Each finding R1 to R9 and M1 to M7 came with a failing case, and the architecture was fixed before design started. A second reading of the architecture and the specification added S1 to S4, found by reasoning with nothing simulated. D1 to D4 came up while the primitives were drawn, and A1 to A4 while the residue amplifier was sized and its schematic simulated. L1 to L4 come from the layout review, which read the sized schematic before the amplifier's layout was drawn, L5 to L12 came up while it was drawn and extracted, and L13 to L15 while its rows were brought onto the extracted netlist.
+The architecture of the first release was reviewed before any design work by reviewers who had only the specification and the architecture. Each finding R1 to R9 and M1 to M7 came with a failing case, and the architecture was fixed before design started. A second reading of the architecture and the specification added S1 to S4, found by reasoning with nothing simulated. D1 to D4 came up while the primitives were drawn, and A1 to A4 while the residue amplifier was sized and its schematic simulated. L1 to L4 come from the layout review, which read the sized schematic before the amplifier's layout was drawn, L5 to L12 came up while it was drawn and extracted, L13 to L15 while its rows were brought onto the extracted netlist, and L16 from the converter's timing.
 
 Severity is *serious* where the case breaks a binding row or the function, and *minor* where it costs margin, time or a stretch row. A test or run marked *later* belongs to a part that is not built yet, and its row stays in signoff/pending until the run exists. Figures of the amplifier come from the sizing report (Residue amplifier sizing, written by ``make sizing``) and, where a row says extracted, from ``signoff run signoff/residue_amp.toml -j 4`` of 2026-12-21 on the extracted netlist.
 
@@ -229,3 +229,8 @@ Severity is *serious* where the case breaks a binding row or the function, and *
      - With SMP low while RST is high, X and Y float at about 0.9 V through the reset, and at tt_27 the output common mode rises by 88 mV (pre-layout) and 120 mV (extracted) and the gain moves by 2.7 % and -1.7 %.
      - The design note's interface table makes SMP high through every RST pulse a rule for the converter's timing.
      - ``python -m insetcells.blocks.residue_amp.interface`` at tt_27 on both netlists (design note, interface timing).
+   * - L16
+     - serious
+     - RST low long before CLKA falls lets X's leftover charge leak through P2 onto the floating outputs, so the first amplification reads off.
+     - Timing rule: RST falls at most 0.5 ns before CLKA.
+     - None. Benches wait 0.5 ns.

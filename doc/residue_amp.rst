@@ -11,9 +11,11 @@ While CLKA is high, an NMOS switch holds each D node at VSS and both clocked hea
 - P1, P3 and P2 sit in wells tied to their sources, so none of them sees body effect.
 - P1 and P3 are cross-coupled quads from the pair generator with an even count of fingers in each row, so their rows end in the common source and no dummy sits on a drain.
 - The P1 header is narrow, so it degenerates the common mode of P1 more than the P3 header degenerates P3. The output common mode then moves little with the input common mode.
-- Each D node carries a 7-bit quarter-unit shielded bank (``capbank_b7_u1p24_f4_s0p5_c0_sh``). A NAND of the inverted clock and the code bit drives the switches of bit k, so every slice is grounded while CLKA is high and the slices of a set bit float during amplification. A higher code therefore lowers the gain.
+- Each D node carries a 7-bit quarter-unit shielded bank (``capbank_b7_u1p24_f4_s0p5_c0_sh``). A NAND of the inverted clock and the code bit drives the switches of bit k, so every slice is grounded while CLKA is high. The slices of a set bit float once its gate line falls, later when few bits are set, so bits 0 to 3 weigh less than binary on the block and the gain does not fall at every step of the code. Calibration therefore searches on measured gains.
 - The bank's TopMetal1 sheet adds 28 fF to each D after extraction (design review A1). The schematic holds only the devices that the layout draws, so it has no stand-in for the sheet. The build also writes a pre-layout netlist (build/netlist/residue_amp_prelayout.spice), the same subcircuit with a 4.3 µm cap_cmim on DP and DN in place of the sheet, for the sizing tests on the schematic. It must never reach the shared testbench, because the extracted netlist already carries the sheet.
 - The block buffers CLKA, SMP and RST with two inverters each. The outputs have their own reset switches, driven by RST.
+
+The block is specified at an input common mode of 0.45 V. Every figure in this note was measured there, except the common-mode shift, which steps it by ±50 mV. The gain follows the input common mode, the temperature and the supply by several percent, far more than the 0.75 % row, so a calibration holds only at the common mode, temperature and supply where it ran and must be repeated when they move. At 0.40 V or 0.50 V some corners have no code that reaches 4.0.
 
 Sizing
 ------
@@ -250,7 +252,9 @@ The converter's timing, and the DLL's tap table that makes it, must hold the rul
    * - SMP falls before CLKA rises
      - CLKA high pulls D to VSS and turns P2 on, which would join X to the output while the fine SAR samples it
    * - RST stays high for 3.5 ns
-     - the output reset is sized to clear the 200 fF load to 0.1 mV in that time at ss_85
+     - the output reset brings the 200 fF load to a small common-mode level in that time, which the current that X passes through P2 holds there
+   * - RST falls at most 0.5 ns before CLKA falls, and clocks that stop do so with RST high
+     - X keeps charge from the last amplification that RST does not clear. During a longer wait with RST low it leaks through P2 onto the floating outputs, unequally on the two sides, and the first amplification after the wait reads off. The benches hold the wait at 0.5 ns.
 
 ``python -m insetcells.blocks.residue_amp.interface`` runs four periods at zero input and four at ±12.5 mV at the calibrated code, once with the benches' edges and once with SMP held low through every RST pulse, and prints the output common mode at the SMP fall, its step as the switch opens and its settling time. Runs at tt_27 on the pre-layout netlist and on the extracted block of the sign-off run (2026-12-21):
 

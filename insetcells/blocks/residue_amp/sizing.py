@@ -259,8 +259,9 @@ def switch_width(tables, corner, resistance, vgs):
 
 def switches(tables, corner="ss_85"):
     """Switch widths at the slowest corner: D reset within 0.2 ns per 100 fF, the sampling
-    switch settling the load in 0.1 ns with OUT near 0.4 V, and the output reset clearing
-    the load to 0.1 mV in the 3.5 ns that RST is high."""
+    switch settling the load in 0.1 ns with OUT near 0.4 V, and the output reset with a time
+    constant of 3.5 ns / ln(4000), the RC decay of the load from 0.4 V to 0.1 mV while RST is
+    high."""
     load = 1.1 * 200e-15
     return {"w_reset_d": max(1.0, switch_width(tables, corner, 0.2e-9 / 100e-15, model.VDD)),
             "w_sample": switch_width(tables, corner, 0.1e-9 / load, model.VDD - 0.4),

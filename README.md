@@ -108,7 +108,7 @@ The amplifier follows the architecture's plan: P1 on a shared clocked header cha
 | `CLKA` | in | high resets D and turns the headers off, low amplifies |
 | `SMP` | in | high closes the sampling switches |
 | `RST` | in | high discharges the outputs |
-| `G0` to `G6` | in | gain code; a set bit floats its slices during amplification, and a higher code lowers the gain |
+| `G0` to `G6` | in | gain code. A set bit floats its slices shortly after CLKA falls, and the gain falls as the code rises overall, but not at every step |
 | `VDD`, `VSS` | supply | 1.2 V and ground |
 
 `make sizing` derives every width from the gm/ID tables (`insetcells/blocks/residue_amp/gmid_tables.csv`, written by `make tables` from `benches/gmid.sp`) and from the targets of the budget. It checks its choices with a table-based model of the core, and writes the parameter set `insetcells/blocks/residue_amp/residue_amp.json`, which holds the code it predicts at every corner, and the sizing report in `doc/`. The sizing also reads the extracted coupling of the two pair cells that the layout places from `insetcells/blocks/residue_amp/coupling.json`, written by `python -m insetcells.blocks.residue_amp.coupling --p1 CELL --p3 CELL --block`, and refuses sizes that place other cells until they are extracted. With `--block` the table also holds what the drawn block adds around its cells (`signoff extract` of the block and the bank), which the sizing carries into the codes, gain, time, energy and offset that it predicts for the extracted block. `make build` writes the schematic, symbol, netlist, layout and LEF view from the parameter set, and a pre-layout netlist with a stand-in MIM for the bank's sheet on each D that only the sizing tests read.
@@ -134,6 +134,8 @@ The layout is drawn on its own by `python -m insetcells.blocks.residue_amp.layou
 Every bench calibrates first, from the code that the sizing predicts for the netlist it runs on. The first bench of a corner keeps its calibration in `build/calibration`, under a digest of the netlist, the corner's models, the testbench and the code, and the others read it. `offset` runs one transient a sample at the code calibrated for its corner without mismatch.
 
 Calibration starts from the predicted code, searches on the span of the outputs at ±12.5 mV and prints `code`, `gain`, `error_pct` (absolute), `error_signed_pct`, `bracketed` and the fine-stage readout. It exits normally when no code brackets 4.0.
+
+The block is specified at an input common mode of 0.45 V, where every figure here was measured. Its gain follows the input common mode, the temperature and the supply by several percent, far more than the 0.75 % row, so a calibration holds only at the common mode, temperature and supply where it ran and must be repeated when they move. At 0.40 V or 0.50 V some corners have no code that reaches 4.0.
 
 ## Layout
 
